@@ -1,0 +1,164 @@
+Design review
+=============
+
+This table holds the nine findings of the design review of the architecture, numbered
+as there, each with its failing case, the fix in the design and the test or run that
+covers it. "Pending" means that test or run does not exist yet and its line stands in
+signoff/pending. No sign-off figure on the extracted layout has been run yet. Later
+work that changes the architecture gets the same review, and its findings are added
+here the same way.
+
+.. list-table:: Findings of the design review of the architecture
+   :header-rows: 1
+   :widths: 3 24 7 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - Rf is the inputs' only DC path, so they sit at the output common mode. With one
+       tail, the other half of the complementary pair runs at a fixed gate voltage and
+       its current follows its threshold, over three decades across the corners.
+     - high
+     - Two tails, both set by the bias: an nfet tail under the nfet_01v8_lvt pair and a
+       pfet tail over the pfet_01v8_lvt pair, each a mirror (ratio 16) of one branch of
+       the degenerated pfet CMFB pair, in opposite senses; at balance each carries
+       16 x 13 uA / 2 = 104 uA (specs/lstia_ota.sizing). pfet_01v8_lvt because pfet_01v8
+       leaves no headroom at ss and sf -40 C with the output common mode at 0.8 V
+       (architecture, section 2).
+     - Stage-1 current at every corner: a schematic run named in the closing note of
+       this issue. Supply current 0.42 to 0.77 mA over 15 corners: schematic runs of
+       studies/first_cut/ (ngspice), commit of this issue. Row idd: bench op is in
+       signoff/lstia.toml, not run yet on the extracted layout. Pending: the sizer's
+       stack check (architecture, section 3 step 5) and its tests, with the sizer; row
+       noise at sf_m40 and fs_125, with bench noise.
+   * - 2
+     - With one tail, stage 1 inverts the common mode with a gain near -A1/2; with
+       stage 2 inverting, the common-mode loop through Rf is positive feedback.
+     - high
+     - The sign is measured, not assumed (architecture, section 4). Two tails cut
+       stage 1's common-mode gain; the CMFB acts on both tails in opposite senses; the
+       CMFB pair is degenerated (about 120 kOhm) for phase margin of the common-mode
+       loop.
+     - Common-mode loop phase margin 65 to 69 deg at 10 MHz over 15 corners: schematic
+       runs of studies/first_cut/ (ngspice), commit of this issue. a1cm_vv: not run
+       yet. Pending: bench cm (stretch row stage1_cm_gain), bench loop (row pm_cm),
+       the study studies/two_inverting.sp.
+   * - 3
+     - Outputs parked at a rail put the inputs at that rail through Rf; one half of
+       the pair is off, a CMFB acting through a tail cannot turn it on, and the block
+       stays latched there.
+     - high
+     - EN low joins the sense node to vcmref, so outp and outn (and inp and inn through
+       Rf) are held at 0.8 V by the always-on divider, never at a rail; only internal
+       nodes are parked (bias gates, stage-1 outputs at vss). Rail detectors pull the
+       stage-1 outputs directly when the sensed common mode nears a rail (architecture,
+       sections 2 and 7).
+     - Start-up from an EN edge, from a VDD ramp with EN high, and with the outputs
+       released from 0, 0.3, 0.5, 1.3, 1.5 and 1.8 V: every case settles at the same
+       operating point with no oscillation at all 15 corners, in schematic runs of
+       studies/first_cut/ (ngspice), commit of this issue. Pending: benches startup and
+       burst with their rail-release cases; fault narrow tail.
+   * - 4
+     - The seed's LP2 formula leaves out CL; with CL = 1 pF the loop's abs(T) w^2 falls
+       outside verify's 25 % of it.
+     - medium
+     - The sizer's LP2 takes CL in and reduces to the seed's at CL = 0; verify measures
+       abs(T) w^2 with CZ at its smallest legal value (architecture, section 3 step 3).
+     - Pending, with the sizer and the LP2 study: unit test of the seed example
+       (1.5 GHz), verify's LP2 item, the ideal small-signal deck. The first cut is
+       sized without the sizer, so it has no LP2 prediction to hold.
+   * - 5
+     - The planned CI ran over the specification's 60 minutes on 2 cores, mostly from
+       separate ngspice runs each paying a model load.
+     - high
+     - .ci/run within 60 min on 2 cores with installs, signoff run within 40 min,
+       build once; offset, cmrr, psrr and start-up over mismatch in one deck, one model
+       load a sample (architecture, section 10).
+     - .ci/run prints each step's time; measured in the first CI run, the figures go in
+       the closing note of this issue. Pending: the mismatch deck.
+   * - 6
+     - [[rebuilt]] compared each committed view with itself, since emit wrote over the
+       committed files: a sizer change committed without its views passed, and a fault
+       patch to lib/ never reached the views.
+     - high
+     - emit and Magic write to build/views/ and build/gds/; signoff reads the built
+       views; ``make update-views`` is a developer's step that CI never runs; a fault
+       that touches lib/ or specs/ builds with ``make views gds`` (architecture,
+       section 5).
+     - The [[rebuilt]] entries of signoff/lstia.toml pair the committed cells/,
+       benches/, layout/ and lef/ with their build/views twins. Pending: the fault
+       entries, each with the part it tests.
+   * - 7
+     - The start-up figure was undefined at both ends: with no input the symmetric
+       netlist never leaves the 1 mV band, and under the narrow-tail fault the band is
+       never reached; both void the run, and a void run catches nothing.
+     - medium
+     - startup_us over the on-window, printing the window's length where the band
+       never holds; row startup_mismatch over the 40 samples (architecture, section 7).
+       The end value follows case 1 of the second review.
+     - Pending: bench startup, the mismatch deck (row startup_mismatch), fault narrow
+       tail failing with a number.
+   * - 8
+     - Passive corners ran only paired with transistor corners, never at the worst
+       ends: idd at slow transistors with low R, gain and noise at fast transistors
+       with high R, pm_dm at fast transistors with low CZ.
+     - medium
+     - Crossings outside CI before the corners close: ss -40 C and ff 125 C with the
+       passives both low and both high, sf and fs at both ends, Rf = 7.5 kOhm; misses
+       become rows or pending lines (architecture, section 1).
+     - Pending: ``make crossings`` and its report. The schematic runs of the first cut
+       kept the passives nominal, so no crossing has been run.
+   * - 9
+     - make test held the flow in a budget shorter than the flow; verify's 40 offset
+       samples as separate runs cost minutes of CPU.
+     - medium
+     - verify's offset from 40 copies in one deck (architecture, section 3); make test
+       within 12 min, each planted patch re-running only the item it breaks
+       (architecture, section 10).
+     - make test's time printed by .ci/run: first CI run, figures in the closing note
+       of this issue. make test runs the tcltest suite only for now. Pending: verify,
+       its offset deck and the planted patches, with the sizer.
+
+Cases of the second review
+--------------------------
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 3 27 30 40
+
+   * - #
+     - Case
+     - What was run
+     - Outcome
+   * - 1
+     - Start-up time measured against the block's own end value, so a latched or dead
+       block passes (architecture, section 7, startup_us).
+     - Nothing: no startup, burst or mismatch bench exists yet.
+     - Not built yet; the three benches come later. The rule for them is written into
+       their pending lines: measure the common mode against the sizing's enabled value
+       for that corner, confirmed by a separate operating point, and print the
+       window's length whenever the end value is outside 1 % of it.
+   * - 2
+     - With EN high while VDD rises, the common-mode loop latched at a rail, and a CMFB
+       acting only on a tail could not free it.
+     - A schematic transient (ngspice) of an earlier draft of the first cut; then the
+       VDD ramp with EN high among the start-up cases of studies/first_cut/ at 15
+       corners (ngspice), commit of this issue.
+     - Held for the earlier draft: the outputs latched at about 0.08 V at ss -40 C and
+       at about 1.1 to 1.35 V elsewhere. Fixed by the rail detectors, which drive the
+       stage-1 outputs directly, and by the CMFB acting on both tails in opposite
+       senses; in the first cut the case settles with no oscillation at all 15
+       corners. It must become a case of bench startup: pending.
+   * - 3
+     - Nothing set the stage-2 current: a complementary common source between the
+       rails runs at a current set by thresholds.
+     - Schematic operating points at 15 corners, studies/first_cut/ (ngspice), commit
+       of this issue.
+     - Handled in the first cut already: stage 2 is an nfet common source on a pfet
+       source whose gate is a bias mirror. Its current spans 153 to 284 uA a side
+       over the 15 corners, following the reference (proportional to absolute
+       temperature), not a threshold; the case predicted a spread of ten times or more
+       for the threshold-set stage.

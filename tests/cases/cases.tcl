@@ -1,0 +1,75 @@
+# cases.tcl -- the sizing files of the tests: each is the default sizing with a few edits.
+# Read by make_cases.tcl (which writes NAME.sizing here) and by the tests (which expect
+# each case to pass, or to fail on the key given). Edits, applied in order:
+#   set ROLE FIELD VALUE    the value of one field on the line of ROLE
+#   top KEY VALUE           the line of a top-level key
+#   drop PATTERN            the line matching PATTERN goes
+#   after PATTERN TEXT      TEXT goes in as a line after the line matching PATTERN
+#   sub PATTERN WITH        regsub on the line matching PATTERN
+# Each edit must match exactly one line.
+
+set cases {
+    missing_device      devices.m_cs        {{drop {^\s*m_cs\s}}}
+    missing_passive     passives.r_z        {{drop {^\s*r_z\s}}}
+    missing_top_key     vcm                 {{drop {^vcm\s}}}
+    missing_field       devices.m_cs.nf     {{sub {^\s*m_cs\s} {nf 10 } {}}}
+    garbled_w           devices.m_cs.w      {{set m_cs w 6O}}
+    garbled_res_l       passives.r_z.l      {{set r_z l 1.0.0}}
+    garbled_current     currents.stage1_ua  {{sub {^\s*stage1_ua\s} {104.0} {1O4}}}
+    garbled_vdd         vdd                 {{top vdd 1,8}}
+    garbled_entry       devices.m_cs        {{sub {^\s*m_cs\s} {count 1} {count}}}
+    garbled_unclosed    devices.m_cs        {{sub {^\s*m_cs\s} {\}$} {}}}
+    garbled_extra_close devices.m_cs        {{sub {^\s*m_cs\s} {\}$} {\}\}}}}
+    garbled_quote       devices.m_cs        {{sub {^\s*m_cs\s} {nfet_01v8} {"nfet_01v8}}}
+    unknown_device      devices.m_spare     {{after {^\s*m_cs\s} {    m_spare     {type nfet_01v8 w 1 l 0.15 nf 1 count 1}}}}
+    unknown_top_key     corner              {{after {^vcm\s} {corner tt}}}
+    unknown_field       devices.m_cs.m      {{sub {^\s*m_cs\s} {count 1} {count 1 m 2}}}
+    duplicate_device    devices.m_cs        {{after {^\s*m_cs\s} {    m_cs        {type nfet_01v8 w 60 l 0.5 nf 10 count 1}}}}
+    passive_in_devices  devices.r_z         {{drop {^\s*r_z\s}} {after {^\s*m_cs\s} {    r_z         {type res_high_po_0p35 l 1 count 1}}}}
+    unknown_type        devices.m_cs.type   {{set m_cs type pfet_01v8}}
+    unknown_res_type    passives.r_z.type   {{set r_z type res_generic_po}}
+    wrong_kit_type      devices.m_cs.type   {{set m_cs type nokit_nfet_01v8}}
+    wrong_kit_cell      cell                {{top cell nokit_ota}}
+    negative_w          devices.m_cs.w      {{set m_cs w -60}}
+    zero_w              devices.m_cs.w      {{set m_cs w 0}}
+    negative_l          devices.m_src.l     {{set m_src l -0.5}}
+    zero_l              devices.m_src.l     {{set m_src l 0}}
+    zero_res_l          passives.r_z.l      {{set r_z l 0}}
+    negative_cap_w      passives.c_z.w      {{set c_z w -20}}
+    finger_width        devices.m_st_ld.w   {{set m_st_ld w 0.41}}
+    finger_width_nf     devices.m_cs.w      {{set m_cs w 4.1}}
+    nfet_l              devices.m_cs.l      {{set m_cs l 0.14}}
+    nfet_lvt_l          devices.m_in_n_p.l  {{set m_in_n_p l 0.14}}
+    pfet_l              devices.m_src.l     {{set m_src l 0.14}}
+    pfet_lvt_l          devices.m_in_p_p.l  {{set m_in_p_p l 0.34}}
+    res_l_low           passives.r_z.l      {{set r_z l 0.49}}
+    res_l_high          passives.r_dv_1.l   {{set r_dv_1 l 4000.1}}
+    cap_w_low           passives.c_z.w      {{set c_z w 0.9}}
+    cap_w_high          passives.c_z.w      {{set c_z w 30.1}}
+    cap_l_low           passives.c_z.l      {{set c_z l 0.9}}
+    cap_l_high          passives.c_z.l      {{set c_z l 30.1}}
+    nf_zero             devices.m_cs.nf     {{set m_cs nf 0}}
+    nf_fraction         devices.m_cs.nf     {{set m_cs nf 1.5}}
+    count_zero          devices.m_cs.count  {{set m_cs count 0}}
+    count_fraction      passives.r_z.count  {{set r_z count 1.5}}
+    vdd_zero            vdd                 {{top vdd 0}}
+    vdd_high            vdd                 {{top vdd 2.01}}
+    vcm_zero            vcm                 {{top vcm 0}}
+    vcm_at_vdd          vcm                 {{top vcm 1.8}}
+    current_negative    currents.startup_ua {{sub {^\s*startup_ua\s} {0.5} {-0.1}}}
+
+    inside_finger_width pass {{set m_cs w 4.2}}
+    inside_nfet_l       pass {{set m_cs l 0.15}}
+    inside_nfet_lvt_l   pass {{set m_in_n_p l 0.15}}
+    inside_pfet_l       pass {{set m_src l 0.15}}
+    inside_pfet_lvt_l   pass {{set m_in_p_p l 0.35}}
+    inside_res_l_low    pass {{set r_z l 0.5}}
+    inside_res_l_high   pass {{set r_dv_1 l 4000}}
+    inside_cap_low      pass {{set c_z w 1} {set c_z l 1}}
+    inside_cap_high     pass {{set c_z w 30} {set c_z l 30}}
+    inside_vdd          pass {{top vdd 2}}
+    inside_vcm          pass {{top vcm 1.79}}
+    inside_current_zero pass {{sub {^\s*startup_ua\s} {0.5} {0}}}
+    count_two           pass {{set m_cs count 2} {set c_z count 2}}
+    comment_inside      pass {{after {^\s*m_cs\s} {    # a comment inside the devices block}}}
+}

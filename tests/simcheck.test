@@ -1,0 +1,104 @@
+# simcheck.test -- the second computation: the emitted op bench run in ngspice at tt 27 C
+# must draw the sum of the sizing's branch currents within 15 %. Also the parts of the
+# harness on bad input: each must fail, never pass or skip.
+source [file join [file dirname [info script]] common.tcl]
+
+set views [scratch views]
+lustersizer emit specs/lstia_ota.sizing --out $views
+set sizing [::lustersizer::sizing::read specs/lstia_ota.sizing]
+
+# Runs an emitted bench at tt 27 C; returns its log.
+proc run_bench {bench} {
+    set deck [::lustersizer::simcheck::deck [slurp [file join $::views benches $bench.sp]] \
+        [file join $::views cells lstia_ota.spice] tt 27]
+    return [::lustersizer::simcheck::run [scratch run-$bench] $deck]
+}
+
+# The names printed as "name = ..." at the start of a line.
+proc printed {log} {
+    lmap {all name} [regexp -all -inline -line {^\s*(\w+)\s*=} $log] {set name}
+}
+
+test op-idd {idd_ma of the op bench at tt 27 C is within 15 % of the sizing's currents} -body {
+    set log [run_bench op]
+    set idd [::lustersizer::simcheck::figure $log idd_ma]
+    set expected [::lustersizer::simcheck::expected_idd_ma $sizing]
+    puts [format "op at tt 27 C: idd_ma = %s, sizing %.4f mA" $idd $expected]
+    ::lustersizer::simcheck::agree idd_ma $idd $expected 0.15
+    list [printed $log] [::lustersizer::simcheck::figure $log ipd_na]
+} -match glob -result {{idd_ma ipd_na} *}
+
+test ac-ol-figures {the ac_ol bench runs and prints its figures as name = number, no others} -body {
+    set log [run_bench ac_ol]
+    foreach name {gain_db ugf_hz ugf_mhz} {
+        ::lustersizer::simcheck::figure $log $name
+    }
+    printed $log
+} -result {gain_db ugf_hz ugf_mhz}
+
+test figure-good {a figure line reads as its number} -body {
+    ::lustersizer::simcheck::figure "Note: x\nidd_ma = 5.516376e-01\nipd_na = 3.1e+00\n" idd_ma
+} -result 5.516376e-01
+
+test figure-garbled {a garbled figure line fails} -body {
+    ::lustersizer::simcheck::figure "idd_ma = 5.51x6e-01\n" idd_ma
+} -returnCodes error -match glob -result {log line 1: idd_ma is not a number*}
+
+test figure-nan {a figure printed as nan fails} -body {
+    ::lustersizer::simcheck::figure "idd_ma = nan\n" idd_ma
+} -returnCodes error -match glob -result {log line 1: idd_ma is not a number*}
+
+test figure-missing {a log without the figure fails} -body {
+    ::lustersizer::simcheck::figure "Note: Simulation executed\nipd_na = 3.1e+00\n" idd_ma
+} -returnCodes error -result {no "idd_ma = value" line in the log}
+
+test figure-twice {a figure printed twice fails} -body {
+    ::lustersizer::simcheck::figure "idd_ma = 1\nidd_ma = 2\n" idd_ma
+} -returnCodes error -result {idd_ma is printed 2 times}
+
+test agree-inside {just inside 15 % either way agrees} -body {
+    list [format %.3f [::lustersizer::simcheck::agree idd_ma 1.149 1.0 0.15]] \
+        [format %.3f [::lustersizer::simcheck::agree idd_ma 0.851 1.0 0.15]]
+} -result {0.149 -0.149}
+
+test agree-high {just past 15 % high fails} -body {
+    ::lustersizer::simcheck::agree idd_ma 1.151 1.0 0.15
+} -returnCodes error -match glob -result {idd_ma: 1.151 is +15.1 % off 1*}
+
+test agree-low {just past 15 % low fails} -body {
+    ::lustersizer::simcheck::agree idd_ma 0.849 1.0 0.15
+} -returnCodes error -match glob -result {idd_ma: 0.849 is -15.1 % off 1*}
+
+test agree-garbled {a value that is not a number fails} -body {
+    ::lustersizer::simcheck::agree idd_ma 0.5x 1.0 0.15
+} -returnCodes error -result {idd_ma: not a number: "0.5x"}
+
+test agree-no-expectation {an expected value of zero fails} -body {
+    ::lustersizer::simcheck::agree idd_ma 0.5 0 0.15
+} -returnCodes error -match glob -result {idd_ma: expected value 0 is not positive}
+
+test run-no-ngspice {a missing ngspice fails} -setup {
+    set keep $::lustersizer::simcheck::ngspice
+    set ::lustersizer::simcheck::ngspice nokit_ngspice
+} -body {
+    ::lustersizer::simcheck::run [scratch no-ngspice] "* empty\n.end\n"
+} -cleanup {
+    set ::lustersizer::simcheck::ngspice $keep
+} -returnCodes error -result {nokit_ngspice is not on PATH}
+
+test run-bad-deck {a deck that ngspice cannot run fails} -body {
+    set deck [::lustersizer::simcheck::deck "* title\nxdut a b nokit_ota\n.control\nop\n.endc\n.end\n" \
+        [file join $views cells lstia_ota.spice] tt 27]
+    ::lustersizer::simcheck::run [scratch bad-deck] $deck
+} -returnCodes error -match glob -result {ngspice *}
+
+test deck-no-kit {no PDK_ROOT: the deck cannot be made} -setup {
+    set keep $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    ::lustersizer::simcheck::deck "* t\n.end\n" x.spice tt 27
+} -cleanup {
+    set env(PDK_ROOT) $keep
+} -returnCodes error -result {PDK_ROOT is not set}
+
+cleanupTests
