@@ -65,7 +65,8 @@ proc ::lustersizer::emit_layout::devices {sizing} {
                     set count [dict get $e count]
                     # Contacts at both ends of a short finger would crowd each other.
                     if {$wf < 0.9 && [dict get $e l] < 0.5} {
-                        error "devices.$role: finger width [num $wf] is under 0.9 um at l [num [dict get $e l]]; the layout's contacts need more"
+                        return -code error -errorcode LUSTERSIZER \
+                            "devices.$role: finger width [num $wf] is under 0.9 um at l [num [dict get $e l]]; the layout's contacts need more"
                     }
                 }
                 res {

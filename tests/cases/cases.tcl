@@ -57,8 +57,10 @@ set cases {
     vcm_zero            vcm                 {{top vcm 0}}
     vcm_at_vdd          vcm                 {{top vcm 1.8}}
     current_negative    currents.startup_ua {{sub {^\s*startup_ua\s} {0.5} {-0.1}}}
+    layout_finger       devices.m_en_n      {{set m_en_n w 0.89}}
 
     inside_finger_width pass {{set m_cs w 4.2}}
+    inside_layout_finger pass {{set m_en_n w 0.9}}
     inside_nfet_l       pass {{set m_cs l 0.15}}
     inside_nfet_lvt_l   pass {{set m_in_n_p l 0.15}}
     inside_pfet_l       pass {{set m_src l 0.15}}
