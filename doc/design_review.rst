@@ -4,9 +4,11 @@ Design review
 This table holds the nine findings of the design review of the architecture, numbered
 as there, each with its failing case, the fix in the design and the test or run that
 covers it. "Pending" means that test or run does not exist yet and its line stands in
-signoff/pending. No sign-off figure on the extracted layout has been run yet. Later
-work that changes the architecture gets the same review, and its findings are added
-here the same way.
+signoff/pending. Sign-off figures come from `signoff run signoff/lstia.toml` on the
+extracted layout, in `.ci/run` on a clean clone of commit c9cfe05; schematic figures
+from `studies/first_cut/run.sh DECK` at the same sizing (studies/first_cut/README.md).
+Later work that changes the architecture gets the same review, and its findings are
+added here the same way (see the last table).
 
 .. list-table:: Findings of the design review of the architecture
    :header-rows: 1
@@ -28,12 +30,12 @@ here the same way.
        16 x 13 uA / 2 = 104 uA (specs/lstia_ota.sizing). pfet_01v8_lvt because pfet_01v8
        leaves no headroom at ss and sf -40 C with the output common mode at 0.8 V
        (architecture, section 2).
-     - Stage-1 current at every corner: a schematic run named in the closing note of
-       this issue. Supply current 0.42 to 0.77 mA over 15 corners: schematic runs of
-       studies/first_cut/ (ngspice), commit of this issue. Row idd: bench op is in
-       signoff/lstia.toml, not run yet on the extracted layout. Pending: the sizer's
-       stack check (architecture, section 3 step 5) and its tests, with the sizer; row
-       noise at sf_m40 and fs_125, with bench noise.
+     - Row idd on the extracted layout at the seven corners: 0.323 mA (ss_m40) to
+       0.856 mA (ff_125). Stage-1 current a side, schematic, `signoff sim
+       signoff/first_cut_study.toml stage1 --schematic`: 47.0 uA at tt_27, 33.7 uA at
+       sf_m40, 67.7 uA at fs_125 (a factor of 2, set by the reference, not 1400).
+       Pending: the sizer's stack check (architecture, section 3 step 5) and its
+       tests, with the sizer; row noise at sf_m40 and fs_125, with bench noise.
    * - 2
      - With one tail, stage 1 inverts the common mode with a gain near -A1/2; with
        stage 2 inverting, the common-mode loop through Rf is positive feedback.
@@ -42,10 +44,10 @@ here the same way.
        stage 1's common-mode gain; the CMFB acts on both tails in opposite senses; the
        CMFB pair is degenerated (about 120 kOhm) for phase margin of the common-mode
        loop.
-     - Common-mode loop phase margin 65 to 69 deg at 10 MHz over 15 corners: schematic
-       runs of studies/first_cut/ (ngspice), commit of this issue. a1cm_vv: not run
-       yet. Pending: bench cm (stretch row stage1_cm_gain), bench loop (row pm_cm),
-       the study studies/two_inverting.sp.
+     - Common-mode loop gain through Rf, probe at the OTA outputs, stays under
+       -8.9 dB at all frequencies at all 15 schematic corners (`run.sh loop.sp`): no
+       crossover. a1cm_vv: not run yet. Pending: bench cm (stretch row
+       stage1_cm_gain), bench loop (row pm_cm), the study studies/two_inverting.sp.
    * - 3
      - Outputs parked at a rail put the inputs at that rail through Rf; one half of
        the pair is off, a CMFB acting through a tail cannot turn it on, and the block
@@ -56,11 +58,11 @@ here the same way.
        nodes are parked (bias gates, stage-1 outputs at vss). Rail detectors pull the
        stage-1 outputs directly when the sensed common mode nears a rail (architecture,
        sections 2 and 7).
-     - Start-up from an EN edge, from a VDD ramp with EN high, and with the outputs
-       released from 0, 0.3, 0.5, 1.3, 1.5 and 1.8 V: every case settles at the same
-       operating point with no oscillation at all 15 corners, in schematic runs of
-       studies/first_cut/ (ngspice), commit of this issue. Pending: benches startup and
-       burst with their rail-release cases; fault narrow tail.
+     - Six starts (an EN edge, a VDD ramp with EN high, the outputs released from 0,
+       0.5, 1.3 and 1.8 V) at 15 schematic corners, 90 runs (`run.sh startup.sp`):
+       each run ends at the same output common mode as the others of its corner, the
+       last 3 us within 0.23 uV peak-to-peak. Pending: benches startup and burst with
+       their rail-release cases; fault narrow tail.
    * - 4
      - The seed's LP2 formula leaves out CL; with CL = 1 pF the loop's abs(T) w^2 falls
        outside verify's 25 % of it.
@@ -77,8 +79,9 @@ here the same way.
      - .ci/run within 60 min on 2 cores with installs, signoff run within 40 min,
        build once; offset, cmrr, psrr and start-up over mismatch in one deck, one model
        load a sample (architecture, section 10).
-     - .ci/run prints each step's time; measured in the first CI run, the figures go in
-       the closing note of this issue. Pending: the mismatch deck.
+     - .ci/run prints each step's time and the total: 46 s in all on a clean clone of
+       c9cfe05 (install 0 s, build 5 s, make test 25 s, signoff 16 s), on a machine of
+       more than 2 cores; the 2-core figure is CI's. Pending: the mismatch deck.
    * - 6
      - [[rebuilt]] compared each committed view with itself, since emit wrote over the
        committed files: a sizer change committed without its views passed, and a fault
@@ -118,9 +121,9 @@ here the same way.
      - verify's offset from 40 copies in one deck (architecture, section 3); make test
        within 12 min, each planted patch re-running only the item it breaks
        (architecture, section 10).
-     - make test's time printed by .ci/run: first CI run, figures in the closing note
-       of this issue. make test runs the tcltest suite only for now. Pending: verify,
-       its offset deck and the planted patches, with the sizer.
+     - make test took 25 s in .ci/run (above). make test runs the tcltest suite only
+       for now. Pending: verify, its offset deck and the planted patches, with the
+       sizer.
 
 Cases of the second review
 --------------------------
@@ -144,21 +147,22 @@ Cases of the second review
    * - 2
      - With EN high while VDD rises, the common-mode loop latched at a rail, and a CMFB
        acting only on a tail could not free it.
-     - A schematic transient (ngspice) of an earlier draft of the first cut; then the
-       VDD ramp with EN high among the start-up cases of studies/first_cut/ at 15
-       corners (ngspice), commit of this issue.
-     - Held for the earlier draft: the outputs latched at about 0.08 V at ss -40 C and
-       at about 1.1 to 1.35 V elsewhere. Fixed by the rail detectors, which drive the
-       stage-1 outputs directly, and by the CMFB acting on both tails in opposite
-       senses; in the first cut the case settles with no oscillation at all 15
-       corners. It must become a case of bench startup: pending.
+     - Schematic transients (ngspice) of earlier drafts of the first cut, whose decks
+       were not kept; then the VDD ramp with EN high among the six starts of
+       `run.sh startup.sp` at 15 corners, commit c9cfe05.
+     - Held for the earlier drafts: with the CMFB on one tail and fixed spill devices,
+       the outputs stayed at about 0.08 V at ss -40 C; with stronger detector pulls, a
+       limit cycle of about 1.5 V peak-to-peak followed. Fixed by the rail detectors,
+       which drive the stage-1 outputs directly through current-limited devices, and by
+       the CMFB acting on both tails in opposite senses; in the first cut the case ends
+       at the corner's operating point at all 15 corners. It must become a case of
+       bench startup: pending.
    * - 3
      - Nothing set the stage-2 current: a complementary common source between the
        rails runs at a current set by thresholds.
-     - Schematic operating points at 15 corners, studies/first_cut/ (ngspice), commit
-       of this issue.
+     - Schematic operating points at 15 corners, `run.sh op.sp`, commit c9cfe05.
      - Handled in the first cut already: stage 2 is an nfet common source on a pfet
-       source whose gate is a bias mirror. Its current spans 153 to 284 uA a side
+       source whose gate is a bias mirror. Its current spans 134 to 248 uA a side
        over the 15 corners, following the reference (proportional to absolute
        temperature), not a threshold; the case predicted a spread of ten times or more
        for the threshold-set stage.
