@@ -166,3 +166,85 @@ Cases of the second review
        over the 15 corners, following the reference (proportional to absolute
        temperature), not a threshold; the case predicted a spread of ten times or more
        for the threshold-set stage.
+
+Changes to the architecture in the first cut, and their review
+---------------------------------------------------------------
+
+The first cut departs from architecture, section 2, in four places: the CMFB acts on both
+stage-1 tails in opposite senses; rail detectors drive the stage-1 outputs; stage 2 is an
+nfet common source on a bias-set pfet source (class A) instead of a complementary common
+source; the output common-mode reference is a fixed 0.8 V from an always-on
+res_xhigh_po divider (about 24 MOhm) that also parks the outputs in power-down. One
+reviewer with no part in the design hunted failures in these changes with schematic
+ngspice decks (tt ss ff sf fs at -40, 27 and 125 C, an ideal TIA around the OTA) on the
+netlist of commit 0a077b1, and stopped at five findings. Mismatch, extracted netlists
+and a1cm_vv were not run in that review.
+
+.. list-table:: Findings of the review of the first cut
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or outcome
+     - Covered by
+   * - 1
+     - Noise at 5 MHz with passives high: 6.09 nV/rtHz at ss 125 C, 6.12 at tt 125 C,
+       6.17 at ff 125 C (limit 6); with nominal passives 5.72 to 5.80 at 125 C, far
+       under the 25 % margin of architecture, section 3. The reference's current falls
+       as its res_xhigh_po resistor rises, and the stage-1 current with it.
+     - high
+     - Not fixed in the first cut: the stage-1 current must rise (the sizer's noise
+       step, with its margin at 125 C and passives high), keeping idd under 1 mA at ss
+       125 C with passives low (0.878 mA there today, schematic).
+     - Pending: row noise (bench noise) and the sizer; signoff/pending says so.
+   * - 2
+     - The start-up pull-up (pfet_01v8, w 0.42, l 20) fell in a kit bin whose ss
+       parameters fail BSIM4's check (Pclm negative): every ss run aborts when the model
+       check is on. signoff's own ngspice start-up file and the study runner set
+       ng_nomodcheck, so the ss runs went on silently with an invalid model.
+     - medium
+     - Fixed: l = 18 um (specs/lstia_ota.sizing); the study runner keeps the model check
+       on; signoff's setting is its own, so the project's check stands in.
+     - Test op-model-check (make test): the op bench at tt ss ff sf fs with the model
+       check on; test model-check-fails: a fatal model check fails the run.
+   * - 3
+     - The planned pm_cm probe at the OTA ports cannot see the CMFB loop, which closes
+       inside lstia_ota through the sense resistors: there the common-mode loop gain
+       stays under -8.9 dB with no crossover. Probed ahead of the sense resistors the
+       common-mode loop has fu 10 to 11 MHz and 62 to 66 deg of margin, 57.8 deg at ff
+       -40 C with passives low and 56.7 deg with Rf 7.5 kOhm.
+     - medium
+     - Not built yet: the loop bench must probe between the stage-2 outputs and the
+       sense and Rf network; ff with passives low belongs in the crossings.
+     - Pending: rows pm_dm and pm_cm (bench loop), crossings; the rule is in the pm_cm
+       line of signoff/pending.
+   * - 4
+     - res_xhigh_po's voltage coefficient allows operating points far outside the
+       supply: the op bench at ss -40 C printed idd_ma = 0.0134 mA (0.398 in truth)
+       with a node at 1.1e9 V and no error, which would pass the idd row.
+     - medium
+     - Fixed: the benches start the reference at its running state (.nodeset of pref,
+       nref and the resistor node), and after each operating point print an error,
+       which voids the run, when a node of the cell lies outside -0.1 V to vdd + 0.1 V.
+     - Tests op-range-above, op-range-below_top, op-range-under, op-range-over_bottom
+       (a node held just past and just inside each end).
+   * - 5
+     - Overload: at tt and sf -40 C a differential input current of 140 uA (2.8 times
+       a full scale of 50 uA) starts a limit cycle of about 20 MHz and 1.45 V
+       peak-to-peak; at 150 uA the output takes the wrong sign. The class-A stage 2
+       sources about 140 uA a side at -40 C. It recovers within 4 us once the input
+       falls to 50 uA. No binding row covers overload.
+     - medium
+     - Not fixed: a push-pull stage 2 or more source current, and an overload bench
+       with its own row.
+     - Pending: the project's row lustersizer:row:overload in signoff/pending.
+
+Within bounds in that review: both tails equal at every operating point with at least
+89 mV of saturation margin; the rail detectors quiet in normal use (at most 0.83 nA
+under a +-0.4 V differential output); outputs parked at 0.781 to 0.800 V with EN low;
+start-up 0.10 to 0.43 us from an EN edge, 0.81 to 0.97 us after a VDD ramp with EN
+tied high, 0.06 to 0.17 us from the rails; 20 EN cycles at fs 125 C and ss -40 C,
+worst 1.22 us, no latch; open-loop gain at least 54.7 dB with passives high;
+differential phase margin at least 67.3 deg with passives low.

@@ -401,7 +401,7 @@ set ::ls::devices {
     m_ref_na {sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {nref nref vss vss}}
     m_ref_nb {sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 8 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {pref nref xbias_nrs vss}}
     r_ref {sky130_fd_pr__res_xhigh_po_0p69 {l 5 nx 1 snake 0 guard 1 viagb 100} res {xbias_nrs vss vss}}
-    m_st_ld {sky130_fd_pr__pfet_01v8 {w 0.42 l 20 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xbias_st enb vdd vdd}}
+    m_st_ld {sky130_fd_pr__pfet_01v8 {w 0.42 l 18 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xbias_st enb vdd vdd}}
     m_st_sense {sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xbias_st nref vss vss}}
     m_st_kick {sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {pref xbias_st vss vss}}
     m_b2_n {sky130_fd_pr__nfet_01v8 {w 4 l 2 nf 2 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {pb2 nref vss vss}}

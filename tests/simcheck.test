@@ -28,6 +28,38 @@ test op-idd {idd_ma of the op bench at tt 27 C is within 15 % of the sizing's cu
     list [printed $log] [::lustersizer::simcheck::figure $log ipd_na]
 } -match glob -result {{idd_ma ipd_na} *}
 
+# Runs an emitted bench at a corner, with lines added after its title; returns its log.
+proc run_bench_at {bench corner temp {extra {}}} {
+    set text [slurp [file join $::views benches $bench.sp]]
+    set lines [split $text \n]
+    set text [join [linsert $lines 1 {*}$extra] \n]
+    set deck [::lustersizer::simcheck::deck $text [file join $::views cells lstia_ota.spice] $corner $temp]
+    return [::lustersizer::simcheck::run [scratch run-$bench-$corner-[llength $extra]] $deck]
+}
+
+test op-model-check {the op bench runs at every process corner with ngspice's model check on} -body {
+    set out {}
+    foreach corner {tt ss ff sf fs} {
+        set log [run_bench_at op $corner 27]
+        lappend out $corner [expr {[::lustersizer::simcheck::figure $log idd_ma] > 0}]
+    }
+    set out
+} -result {tt 1 ss 1 ff 1 sf 1 fs 1}
+
+test model-check-fails {a fatal model check in a log fails the run} -body {
+    set dir [scratch fatal]
+    set deck "* fatal\n.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss\nvd d 0 1.8\nxm d 0 d d sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1\n.control\nop\n.endc\n.end\n"
+    list [catch {::lustersizer::simcheck::run $dir $deck}] [string match *Fatal* [slurp [file join $dir deck.log]]]
+} -result {1 1}
+
+# A node held just past each end of the range the op bench accepts, and just inside.
+foreach {name value expect} {above 1.91 1 below_top 1.89 0 under -0.11 1 over_bottom -0.09 0} {
+    test op-range-$name "a node at $value V [expr {$expect ? {voids} : {passes}}] the op bench" -body {
+        set failed [catch {run_bench_at op tt 27 [list "vforce outp 0 $value"]} message]
+        list $failed [expr {$failed ? [string match "*node outp lies*" $message] : 0}]
+    } -result [list $expect $expect]
+}
+
 test ac-ol-figures {the ac_ol bench runs and prints its figures as name = number, no others} -body {
     set log [run_bench ac_ol]
     foreach name {gain_db ugf_hz ugf_mhz} {

@@ -28,7 +28,30 @@ proc ::lustersizer::emit_benches::common {sizing} {
         "xdut vdd 0 en inp inn outp outn $top" \
         "* start from the output common mode of the sizing, the stage-1 outputs near the stage-2 gates" \
         ".nodeset v(outp)=$vcm v(outn)=$vcm v(inp)=$vcm v(inn)=$vcm v(xdut.o1p)=$o1_start v(xdut.o1n)=$o1_start" \
-        ".nodeset v(xdut.xcm.vcms)=$vcm v(xdut.xcm.vcmref)=$vcm"]
+        ".nodeset v(xdut.xcm.vcms)=$vcm v(xdut.xcm.vcmref)=$vcm" \
+        "* the reference at its running state, away from the zero-current one" \
+        ".nodeset v(xdut.pref)=[::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] - 1.15}]]] v(xdut.nref)=0.72 v(xdut.xbias.nrs)=0.1"]
+}
+
+# The poly resistors' voltage coefficient lets ngspice settle on operating points far
+# outside the supply. After each operating point these lines print an error, which voids
+# the run, when a node of the cell lies outside -0.1 V to vdd + 0.1 V.
+variable ::lustersizer::emit_benches::watched {
+    outp outn inp inn xdut.o1p xdut.o1n xdut.pref xdut.nref xdut.pb2 xdut.ncm xdut.pcm
+    xdut.enb xdut.xcm.vcms xdut.xcm.vcmref xdut.xbias.nrs xdut.xs1.tp xdut.xs1.tn
+}
+proc ::lustersizer::emit_benches::range_check {sizing} {
+    variable watched
+    set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + 0.1}]]]
+    return [list \
+        "foreach node [join $watched]" \
+        "if v(\$node) > $hi" \
+        "echo \"Error: operating point: node \$node lies above $hi V\"" \
+        "end" \
+        "if v(\$node) < -0.1" \
+        "echo \"Error: operating point: node \$node lies below -0.1 V\"" \
+        "end" \
+        "end"]
 }
 
 proc ::lustersizer::emit_benches::op {title sizing} {
@@ -39,10 +62,12 @@ proc ::lustersizer::emit_benches::op {title sizing} {
         "rfn outn inp 4k" \
         ".control" \
         "op" \
+        {*}[range_check $sizing] \
         "let idd_ma = -i(vdd)*1e3" \
         "print idd_ma" \
         "alter ven dc 0" \
         "op" \
+        {*}[range_check $sizing] \
         "let ipd_na = -i(vdd)*1e9" \
         "print ipd_na" \
         ".endc" \
@@ -68,6 +93,7 @@ proc ::lustersizer::emit_benches::ac_ol {title sizing} {
         "vsn sn 0 dc 0 ac -0.5" \
         ".control" \
         "op" \
+        {*}[range_check $sizing] \
         "ac dec 20 1 1e11" \
         "let gdm = vdb(outp,outn)" \
         "meas ac gain_db find gdm at=10" \

@@ -7,7 +7,7 @@ namespace eval ::lustersizer::simcheck {
 }
 
 # A deck for ngspice alone: the kit's models at a corner and temperature, the netlist, then
-# the bench below its title line.
+# the bench below its title line. The run keeps ngspice's model check on.
 proc ::lustersizer::simcheck::deck {bench netlist corner temp} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -45,7 +45,8 @@ proc ::lustersizer::simcheck::run {dir deck} {
     if {$status} {
         error "$ngspice failed in $dir: [string trim $message]"
     }
-    if {[regexp -line -nocase {^\s*error.*$} $log line]} {
+    # An error, or a fatal model check (a kit bin whose parameters fail at this corner).
+    if {[regexp -line -nocase {^\s*(error|fatal).*$} $log line]} {
         error "$ngspice reported in $dir: [string trim $line]"
     }
     return $log

@@ -17,7 +17,7 @@ while [ $# -ge 2 ]; do
   corner=$1; temp=$2; shift 2
   dir=$root/build/studies/first_cut/$(basename "$deck" .sp)_${corner}_$temp
   mkdir -p "$dir"
-  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$dir/.spiceinit"
+  printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$dir/.spiceinit"
   { echo "* $(basename "$deck") at $corner $temp C"
     echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
     echo ".temp $temp"
