@@ -20,7 +20,17 @@ csn inn 0 5p
 clp outp 0 1p
 cln outn 0 1p
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xdut.o1p)=0.7 v(xdut.o1n)=0.7 v(xdut.xcm.vcms)=0.8 v(xdut.xcm.vcmref)=0.8
+.nodeset v(xdut.pref)=0.65 v(xdut.nref)=0.72 v(xdut.xbias.nrs)=0.1
 .control
+op
+foreach node outp outn inp inn xdut.o1p xdut.o1n xdut.pref xdut.nref xdut.pb2 xdut.ncm xdut.pcm xdut.enb xdut.xcm.vcms xdut.xcm.vcmref xdut.xbias.nrs xdut.xs1.tp xdut.xs1.tn
+if v($node) > 1.9
+echo "Error: operating point: node $node lies above 1.9 V"
+end
+if v($node) < -0.1
+echo "Error: operating point: node $node lies below -0.1 V"
+end
+end
 foreach s 1 -1
  alterparam ksg=$s
  alterparam kvv=1

@@ -195,7 +195,6 @@ proc ::ls::stub {net x yfrom layer} {
 # gate leaves on the right and far net on the left.
 proc ::ls::wire_mos {name far near gate railnet side yrail mirror} {
     lassign [placed_box $name] bx1 by1 bx2 by2
-    set cy [expr {($by1 + $by2) / 2.0}]
     set strips {}; set pads {}; set ring {}
     set shapes [rects $name m1shape]
     # The ring's metal is the widest shape; strips stand upright; gate pads lie flat.
@@ -236,7 +235,8 @@ proc ::ls::wire_mos {name far near gate railnet side yrail mirror} {
     set xn [lindex $odd [expr {[llength $odd] / 2}]]
     if {$side > 0} { set y0 [m2_to_m4 $xn $ynear $side] } else { set y0 $ynear }
     stub $near $xn $y0 $layer
-    # Gate: a metal1 bar over the pads, out to the left of the device, via to the stub.
+    # Gate: a metal1 bar over the pads, out beside the device (left, or right when
+    # mirrored), a via to the stub.
     lassign [lindex $pads 0] pa pb pc pd
     set yg [expr {($pb + $pd) / 2.0}]
     set xg [expr {$mirror ? $bx2 + 0.6 : $bx1 - 0.6}]

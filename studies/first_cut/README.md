@@ -13,7 +13,8 @@ folder each under build/studies/first_cut/, one ngspice thread).
 | startup.sp | output common mode at the end of 12 us and its peak-to-peak over the last 3 us, for six starts: EN edge, VDD ramp with EN high, outputs released from 0, 0.5, 1.3 and 1.8 V |
 | stage1.sp | stage-1 current a side by device name, through `signoff sim signoff/first_cut_study.toml stage1 --schematic --corner CORNER` |
 
-Results at commit c9cfe05 (sizing and netlist unchanged since), least and greatest over the 15 runs:
+Results with the netlist of the sizing since the review of the first cut (start-up pull-up
+l = 18 um, ngspice's model check on), least and greatest over the 15 runs:
 
 | figure | least | greatest | command |
 |---|---|---|---|
@@ -24,14 +25,19 @@ Results at commit c9cfe05 (sizing and netlist unchanged since), least and greate
 | output common mode | 0.726 V (sf 125) | 0.849 V (fs -40) | run.sh op.sp |
 | tail saturation margin, nfet | 0.116 V (ff 125) | 0.187 V (sf -40) | run.sh op.sp |
 | tail saturation margin, pfet | 0.089 V (ss -40) | 0.456 V (ff 125) | run.sh op.sp |
-| differential loop phase margin | 70.9 deg (ss -40) | 74.3 deg (ff 125) | run.sh loop.sp |
+| differential loop phase margin | 70.8 deg (ss -40) | 74.3 deg (ff 125) | run.sh loop.sp |
 | differential loop fu | 72.4 MHz (sf -40) | 96.0 MHz (fs 125) | run.sh loop.sp |
 | common-mode loop gain through Rf, largest | -13.4 dB (fs -40) | -8.9 dB (ss 125) | run.sh loop.sp |
 | start-up, 6 starts a run: end value | the same in all 6 starts of every run | | run.sh startup.sp |
-| start-up: peak-to-peak of the last 3 us | | 0.23 uV (ff -40) | run.sh startup.sp |
+| start-up: peak-to-peak of the last 3 us | | 0.19 uV | run.sh startup.sp |
 
-Stage-1 current a side, `signoff sim signoff/first_cut_study.toml stage1 --schematic --corner C`,
-commit 0a077b1: 47.0 uA at tt_27, 33.7 uA at sf_m40, 67.7 uA at fs_125.
+Stage-1 current a side, `signoff sim signoff/first_cut_study.toml stage1 --schematic --corner C`:
+47.0 uA at tt_27, 33.7 uA at sf_m40, 67.7 uA at fs_125.
+
+The op and loop decks start the reference at its running state and, like the signed-off
+benches, print an error when a node lies outside -0.1 to 1.9 V: the poly resistors' voltage
+coefficient lets ngspice settle on operating points far outside the supply otherwise
+(review of the first cut, finding 4).
 
 The common-mode loop through Rf never reaches 0 dB, so it has no crossover and no phase
 margin to print; the bench loop, not built yet, must say how it reports that row.
