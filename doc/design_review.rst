@@ -5,8 +5,9 @@ This table holds the nine findings of the design review of the architecture, num
 as there, each with its failing case, the fix in the design and the test or run that
 covers it. "Pending" means that test or run does not exist yet and its line stands in
 signoff/pending. Sign-off figures come from `signoff run signoff/lstia.toml` on the
-extracted layout, in `.ci/run` on a clean clone of commit c9cfe05; schematic figures
-from `studies/first_cut/run.sh DECK` at the same sizing (studies/first_cut/README.md).
+extracted layout, in `.ci/run` on a clean clone of commit d8430cb (table below);
+schematic figures from `studies/first_cut/run.sh DECK` at the same sizing
+(studies/first_cut/README.md).
 Later work that changes the architecture gets the same review, and its findings are
 added here the same way (see the last table).
 
@@ -61,7 +62,7 @@ added here the same way (see the last table).
      - Six starts (an EN edge, a VDD ramp with EN high, the outputs released from 0,
        0.5, 1.3 and 1.8 V) at 15 schematic corners, 90 runs (`run.sh startup.sp`):
        each run ends at the same output common mode as the others of its corner, the
-       last 3 us within 0.23 uV peak-to-peak. Pending: benches startup and burst with
+       last 3 us within 0.19 uV peak-to-peak. Pending: benches startup and burst with
        their rail-release cases; fault narrow tail.
    * - 4
      - The seed's LP2 formula leaves out CL; with CL = 1 pF the loop's abs(T) w^2 falls
@@ -79,8 +80,8 @@ added here the same way (see the last table).
      - .ci/run within 60 min on 2 cores with installs, signoff run within 40 min,
        build once; offset, cmrr, psrr and start-up over mismatch in one deck, one model
        load a sample (architecture, section 10).
-     - .ci/run prints each step's time and the total: 46 s in all on a clean clone of
-       c9cfe05 (install 0 s, build 5 s, make test 25 s, signoff 16 s), on a machine of
+     - .ci/run prints each step's time and the total: 129 s in all on a clean clone of
+       d8430cb (install 0 s, build 6 s, make test 104 s, signoff 19 s), on a machine of
        more than 2 cores; the 2-core figure is CI's. Pending: the mismatch deck.
    * - 6
      - [[rebuilt]] compared each committed view with itself, since emit wrote over the
@@ -121,9 +122,52 @@ added here the same way (see the last table).
      - verify's offset from 40 copies in one deck (architecture, section 3); make test
        within 12 min, each planted patch re-running only the item it breaks
        (architecture, section 10).
-     - make test took 25 s in .ci/run (above). make test runs the tcltest suite only
+     - make test took 104 s in .ci/run (above). make test runs the tcltest suite only
        for now. Pending: verify, its offset deck and the planted patches, with the
        sizer.
+
+Sign-off figures of the first cut
+---------------------------------
+
+`signoff run signoff/lstia.toml` in `.ci/run` on a clean clone of d8430cb, extracted
+layout of lstia_ota; verdict SIGNOFF OPEN (drc, lvs, pex, lef, rebuilt and lock pass;
+every failing row is on signoff/pending).
+
+.. list-table:: Rows measured on the extracted layout
+   :header-rows: 1
+
+   * - corner
+     - gain_ol (dB, >= 50)
+     - idd (mA, <= 1)
+     - ipd (nA, stretch <= 100)
+   * - tt_27
+     - 56.71
+     - 0.499
+     - 69.5
+   * - ss_125
+     - 55.94
+     - 0.568
+     - 62.3
+   * - ss_m40
+     - 55.09
+     - 0.323
+     - 60.4
+   * - ff_125
+     - 57.34
+     - 0.856
+     - 84.7
+   * - ff_m40
+     - 57.63
+     - 0.483
+     - 81.7
+   * - sf_m40
+     - 55.99
+     - 0.381
+     - 69.5
+   * - fs_125
+     - 54.59
+     - 0.687
+     - 71.2
 
 Cases of the second review
 --------------------------
@@ -149,7 +193,7 @@ Cases of the second review
        acting only on a tail could not free it.
      - Schematic transients (ngspice) of earlier drafts of the first cut, whose decks
        were not kept; then the VDD ramp with EN high among the six starts of
-       `run.sh startup.sp` at 15 corners, commit c9cfe05.
+       `run.sh startup.sp` at 15 corners, commit d8430cb.
      - Held for the earlier drafts: with the CMFB on one tail and fixed spill devices,
        the outputs stayed at about 0.08 V at ss -40 C; with stronger detector pulls, a
        limit cycle of about 1.5 V peak-to-peak followed. Fixed by the rail detectors,
@@ -160,7 +204,7 @@ Cases of the second review
    * - 3
      - Nothing set the stage-2 current: a complementary common source between the
        rails runs at a current set by thresholds.
-     - Schematic operating points at 15 corners, `run.sh op.sp`, commit c9cfe05.
+     - Schematic operating points at 15 corners, `run.sh op.sp`, commit d8430cb.
      - Handled in the first cut already: stage 2 is an nfet common source on a pfet
        source whose gate is a bias mirror. Its current spans 134 to 248 uA a side
        over the 15 corners, following the reference (proportional to absolute
