@@ -38,6 +38,7 @@ block is not signed off yet.
 | `make clean` | removes `build/` |
 | `.ci/run` | what CI runs: one build, `make test`, then `signoff run` on that build, with each step's time |
 | `tclsh bin/lustersizer help` | the tool's own commands |
+| `studies/first_cut/run.sh DECK` | a schematic study deck of the first cut at 15 corners (studies/first_cut/README.md); not a sign-off |
 
 ## Folders
 
@@ -50,7 +51,7 @@ block is not signed off yet.
 | `benches/` | ngspice benches, generated | yes |
 | `layout/` | Magic Tcl layout scripts, generated | yes |
 | `lef/` | LEF written by Magic | yes |
-| `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `pending` | yes |
+| `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `pending`; `first_cut_study.toml`, a study configuration CI never runs | yes |
 | `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs | yes |
 | `doc/` | `design_review.rst`: the design review's findings and what covers each | yes |
 | `studies/` | study decks, not signed off (`studies/first_cut/` now) | yes |
