@@ -218,8 +218,8 @@ The first cut departs from architecture, section 2, in four places: the CMFB act
 stage-1 tails in opposite senses; rail detectors drive the stage-1 outputs; stage 2 is an
 nfet common source on a bias-set pfet source (class A) instead of a complementary common
 source; the output common-mode reference is a fixed 0.8 V from an always-on
-res_xhigh_po divider (about 24 MOhm) that also parks the outputs in power-down. One
-reviewer with no part in the design hunted failures in these changes with schematic
+res_xhigh_po divider (about 24 MOhm) that also parks the outputs in power-down. A
+separate review, with no part in the design, hunted failures in these changes with schematic
 ngspice decks (tt ss ff sf fs at -40, 27 and 125 C, an ideal TIA around the OTA) on the
 netlist of commit 0a077b1, and stopped at five findings. Mismatch, extracted netlists
 and a1cm_vv were not run in that review.
