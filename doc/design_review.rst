@@ -271,7 +271,8 @@ and a1cm_vv were not run in that review.
      - medium
      - Fixed: the benches start the reference at its running state (.nodeset of pref,
        nref and the resistor node), and after each operating point print an error,
-       which voids the run, when a node of the cell lies outside -0.1 V to vdd + 0.1 V.
+       which voids the run, when one of 17 watched nodes (ports, bias gates, stage-1
+       outputs and tails, sense and reference nodes) lies outside -0.1 V to vdd + 0.1 V.
      - Tests op-range-above, op-range-below_top, op-range-under, op-range-over_bottom
        (a node held just past and just inside each end).
    * - 5

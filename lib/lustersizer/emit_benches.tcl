@@ -35,7 +35,9 @@ proc ::lustersizer::emit_benches::common {sizing} {
 
 # The poly resistors' voltage coefficient lets ngspice settle on operating points far
 # outside the supply. After each operating point these lines print an error, which voids
-# the run, when a node of the cell lies outside -0.1 V to vdd + 0.1 V.
+# the run, when one of the watched nodes below (ports, bias gates, stage-1 outputs and
+# tails, sense and reference nodes; not every node of the cell) lies outside -0.1 V to
+# vdd + 0.1 V.
 variable ::lustersizer::emit_benches::watched {
     outp outn inp inn xdut.o1p xdut.o1n xdut.pref xdut.nref xdut.pb2 xdut.ncm xdut.pcm
     xdut.enb xdut.xcm.vcms xdut.xcm.vcmref xdut.xbias.nrs xdut.xs1.tp xdut.xs1.tn
