@@ -5,24 +5,55 @@ SIZING ?= specs/lstia_ota.sizing
 CELLS  := lstia_ota
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VIEWS  := cells benches layout lef
+TOOLS  := tclsh ngspice magic netgen signoff
 
 .PHONY: all views gds signoff test update-views clean
 
 all: signoff
 
+# Before any step but clean: the kit under PDK_ROOT and the machine image's tools on PATH.
+# What is missing stops make with one line (exit 2).
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+kit_missing := $(if $(PDK_ROOT),$(shell test -d "$(PDK_ROOT)/sky130A" || echo "PDK_ROOT ($(PDK_ROOT)) holds no sky130A"),PDK_ROOT is not set)
+tools_missing := $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool) 2>/dev/null),,$(tool))))
+env_missing := $(kit_missing)$(if $(and $(kit_missing),$(tools_missing)),; )$(if $(tools_missing),not on PATH: $(tools_missing))
+ifneq ($(env_missing),)
+$(error missing: $(env_missing))
+endif
+endif
+
 # Netlists, benches and layout scripts from the sizing, into build/views/.
 views:
-	tclsh bin/lustersizer emit $(SIZING)
+	tclsh bin/lustersizer emit "$(SIZING)"
 
-# Magic draws each cell from its script: build/gds/CELL.gds and build/views/lef/CELL.lef.
+# Magic draws each cell in a run folder of its own, build/magic/CELL.PID, from a copy of
+# build/views/layout/CELL.tcl taken as the run begins. Its GDS and LEF move to build/gds/CELL.gds and
+# build/views/lef/CELL.lef only when Magic exits 0 and no later run of the cell has begun,
+# so a run stopped part-way never writes over a later result; a stop (TERM, INT, HUP) of
+# this recipe stops its Magic too. A failed run keeps its folder and prints its error.
 gds: views
 	@mkdir -p build/gds build/views/lef build/magic
-	for cell in $(CELLS); do \
-	  rm -f build/gds/$$cell.gds build/views/lef/$$cell.lef; \
-	  (cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	     ../views/layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) \
-	  || { tail -20 build/magic/$$cell.log; exit 1; }; \
-	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; tail -20 build/magic/$$cell.log; exit 1; }; \
+	@for cell in $(CELLS); do \
+	  run="build/magic/$$cell.$$$$"; \
+	  rm -f "build/gds/$$cell.gds" "build/views/lef/$$cell.lef"; \
+	  rm -rf "$$run"; mkdir -p "$$run"; echo $$$$ > "build/magic/$$cell.latest"; \
+	  cp "build/views/layout/$$cell.tcl" "$$run/$$cell.tcl"; \
+	  echo "magic: $$cell in $$run"; \
+	  trap 'kill $$pid 2>/dev/null; exit 1' TERM INT HUP; \
+	  (cd "$$run" && exec magic -dnull -noconsole -rcfile "$(MAGICRC)" \
+	     "$$cell.tcl" < /dev/null > magic.log 2>&1) & pid=$$!; \
+	  if ! wait $$pid; then \
+	    grep -m 1 "layout:" "$$run/magic.log" || tail -5 "$$run/magic.log"; \
+	    echo "magic failed on $$cell; log: $$run/magic.log"; exit 1; \
+	  fi; \
+	  trap - TERM INT HUP; \
+	  for out in gds lef; do \
+	    test -s "$$run/$$cell.$$out" || { echo "magic wrote no $$cell.$$out; log: $$run/magic.log"; exit 1; }; \
+	  done; \
+	  test "$$(cat "build/magic/$$cell.latest")" = "$$$$" || { echo "a later run of $$cell has begun; this one's result is dropped"; exit 1; }; \
+	  mv "$$run/$$cell.gds" "build/gds/$$cell.gds"; \
+	  mv "$$run/$$cell.lef" "build/views/lef/$$cell.lef"; \
+	  rm -rf "$$run"; \
 	done
 
 # The project's sign-off, whole, on what was just built.

@@ -1,5 +1,5 @@
 # common.tcl -- what the test files share: the repo's root as working folder, the tool's
-# stages, a scratch folder under build/tests/, and runs of bin/lustersizer.
+# stages, the run's scratch folder, and runs of bin/lustersizer.
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -12,9 +12,17 @@ foreach stage {topology sizing emit_cells emit_benches files simcheck} {
 source [file join tests cases make_cases.tcl]
 source [file join tests cases cases.tcl]
 
-# A fresh, empty scratch folder for this test file: build/tests/FILE/NAME.
+# The scratch folder of this run: the one all.tcl made (LUSTERSIZER_TEST_RUN), or, for a
+# test file run alone, one of this process's own. A path relative to the repo's root.
+if {[info exists env(LUSTERSIZER_TEST_RUN)]} {
+    set ::run $env(LUSTERSIZER_TEST_RUN)
+} else {
+    set ::run [file join build tests run-[pid]]
+}
+
+# A fresh, empty scratch folder for this test file: RUN/FILE/NAME.
 proc scratch {name} {
-    set dir [file join build tests [file rootname [file tail $::argv0]] $name]
+    set dir [file join $::run [file rootname [file tail $::argv0]] $name]
     file delete -force $dir
     file mkdir $dir
     return $dir
@@ -22,7 +30,7 @@ proc scratch {name} {
 
 # Runs bin/lustersizer; returns {exit-code stdout stderr}.
 proc lustersizer {args} {
-    set err [file join build tests stderr[pid]]
+    set err [file join $::run stderr[pid]]
     file mkdir [file dirname $err]
     set code 0
     if {[catch {exec [info nameofexecutable] bin/lustersizer {*}$args 2> $err} out options]} {
@@ -83,4 +91,120 @@ testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]
 # The constraints of a test: knownMiss if it is a known miss.
 proc miss {name} {
     expr {[dict exists $::known_misses $name] ? "knownMiss" : ""}
+}
+
+# A copy of the project's sources (Makefile, bin, lib, specs, studies) in a scratch folder
+# whose path holds a space, for runs of make and of the study runner: they write into its
+# own build/, never into the clone's. Returns the copy's absolute path.
+proc project_copy {name} {
+    set dir [file normalize [file join [scratch $name] "copy with space"]]
+    file mkdir $dir
+    foreach item {Makefile bin lib specs studies} {
+        file copy $item $dir
+    }
+    return $dir
+}
+
+# Puts the environment back as saved by [array get env], one name at a time (unsetting the
+# whole array would cut env off from the process's environment).
+proc restore_env {saved} {
+    global env
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    dict for {name value} $saved {
+        set env($name) $value
+    }
+}
+
+# Runs a command in folder dir with the environment changed by changes ({NAME VALUE ...};
+# a VALUE of {} unsets NAME), and without the outer make's MAKEFLAGS, MAKELEVEL and MFLAGS.
+# The command's first word is looked up on the PATH of this process. Returns
+# {exit-code stdout stderr}.
+proc run_in {dir changes args} {
+    global env
+    set saved [array get env]
+    set here [pwd]
+    set err [file normalize [file join $::run stderr-run-[pid]]]
+    set tool [lindex [auto_execok [lindex $args 0]] 0]
+    if {$tool eq ""} {
+        error "[lindex $args 0] is not on PATH"
+    }
+    foreach name {MAKEFLAGS MAKELEVEL MFLAGS} {
+        unset -nocomplain env($name)
+    }
+    foreach {name value} $changes {
+        if {$value eq ""} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
+    cd $dir
+    set code 0
+    if {[catch {exec $tool {*}[lrange $args 1 end] 2> $err} out options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    cd $here
+    restore_env $saved
+    set stderr [slurp $err]
+    file delete $err
+    return [list $code $out $stderr]
+}
+
+# Starts a command in the background in folder dir, as run_in does, with stdout and stderr
+# into log. Returns its process id.
+proc start_in {dir log args} {
+    global env
+    set saved [array get env]
+    set here [pwd]
+    set tool [lindex [auto_execok [lindex $args 0]] 0]
+    if {$tool eq ""} {
+        error "[lindex $args 0] is not on PATH"
+    }
+    foreach name {MAKEFLAGS MAKELEVEL MFLAGS} {
+        unset -nocomplain env($name)
+    }
+    cd $dir
+    set pid [exec $tool {*}[lrange $args 1 end] > $log 2>@1 &]
+    cd $here
+    restore_env $saved
+    return $pid
+}
+
+# The ids of the processes whose working folder lies in dir (an absolute path; Linux /proc).
+proc procs_in {dir} {
+    set out {}
+    foreach link [glob -nocomplain /proc/*/cwd] {
+        if {![catch {file readlink $link} cwd] && [string first $dir/ $cwd/] == 0} {
+            lappend out [lindex [file split $link] 2]
+        }
+    }
+    return $out
+}
+
+# Polls every 25 ms, at most polls times, until the script returns true; returns whether
+# it did. The limit is a count of polls.
+proc poll_until {polls script} {
+    for {set i 0} {$i < $polls} {incr i} {
+        if {[uplevel 1 $script]} {
+            return 1
+        }
+        after 25
+    }
+    return 0
+}
+
+# Whether a file starts with a GDSII HEADER record (length 6, type 0x0002).
+proc is_gds {path} {
+    if {![file isfile $path]} {
+        return 0
+    }
+    set chan [open $path rb]
+    set head [read $chan 4]
+    close $chan
+    return [expr {$head eq "\x00\x06\x00\x02"}]
 }

@@ -1,4 +1,6 @@
-# known_misses.tcl -- tests that fail today, each with its reason. They stay in, are
-# skipped under the constraint knownMiss, and all.tcl prints this list after every run.
-# Run them anyway with: tclsh tests/all.tcl -constraints knownMiss
-set ::known_misses {}
+# known_misses.tcl -- tests that fail today, each with its reason. They stay in, do not run
+# unless the constraint knownMiss is given, and all.tcl prints this list after every run.
+# Each also stands in signoff/pending. Run them with: tclsh tests/all.tcl -constraints knownMiss
+set ::known_misses {
+    limits-model-check {the reader takes sizes that the kit's models refuse at ss (Pclm negative): nfet_01v8 and pfet_01v8 at w 0.42 l 20, pfet_01v8 at w 1 l 8; the op bench's model check catches them only in the sizing it runs}
+}

@@ -60,6 +60,45 @@ foreach {name value expect} {above 1.91 1 below_top 1.89 0 under -0.11 1 over_bo
     } -result [list $expect $expect]
 }
 
+test op-path-space {the op bench runs on views emitted into a folder whose path holds a space} -body {
+    set dir [scratch "views with space"]
+    lassign [lustersizer emit specs/lstia_ota.sizing --out $dir] code
+    set deck [::lustersizer::simcheck::deck [slurp [file join $dir benches op.sp]] \
+        [file join $dir cells lstia_ota.spice] tt 27]
+    set log [::lustersizer::simcheck::run [scratch "run with space"] $deck]
+    list $code [string match "* *" [file normalize $dir]] [expr {[::lustersizer::simcheck::figure $log idd_ma] > 0}]
+} -result {0 1 1}
+
+test deck-quote-in-path {a netlist path with a double quote cannot go into a deck} -body {
+    ::lustersizer::simcheck::deck "* t\n.end\n" {a"b/x.spice} tt 27
+} -returnCodes error -match glob -result {a path with a double quote cannot go into a deck: *}
+
+# MOS sizes at the corners of the reader's limits (finger width 0.42 and 20 um, l at the
+# type's shortest and at 20 um), and one inside them that a probe found failing (pfet_01v8,
+# w 1, l 8), each alone in a deck, op at every process corner with the model check on.
+test limits-model-check {MOS sizes inside the reader's limits pass BSIM4's model check at every process corner} -constraints [miss limits-model-check] -body {
+    set points {}
+    dict for {type lmin} $::lustersizer::sizing::lmin {
+        foreach w {0.42 20} {
+            foreach l [list $lmin 20] {
+                lappend points $type $w $l
+            }
+        }
+    }
+    lappend points pfet_01v8 1 8
+    set bad {}
+    foreach {type w l} $points {
+        set pol [expr {[string match n* $type] ? {d g 0 0} : {d g vdd vdd}}]
+        foreach corner {tt ss ff sf fs} {
+            set deck "* one device\n.lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner\nvdd vdd 0 1.8\nvd d 0 0.9\nvg g 0 0.9\nxm [join $pol] sky130_fd_pr__$type w=$w l=$l nf=1\n.control\nop\n.endc\n.end\n"
+            if {[catch {::lustersizer::simcheck::run [scratch limits-$type-$w-$l-$corner] $deck}]} {
+                lappend bad "$type w $w l $l at $corner"
+            }
+        }
+    }
+    set bad
+} -result {}
+
 test ac-ol-figures {the ac_ol bench runs and prints its figures as name = number, no others} -body {
     set log [run_bench ac_ol]
     foreach name {gain_db ugf_hz ugf_mhz} {

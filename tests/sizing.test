@@ -60,6 +60,26 @@ test line-unpaired-brace {an unpaired brace names the line it is on} -body {
     lindex [error_parts [lindex [lustersizer emit tests/cases/garbled_unclosed.sizing --out [scratch line2]] 2]] 1
 } -result [line_of tests/cases/garbled_unclosed.sizing {^\s*m_cs\s}]
 
+test line-duplicate {a device given twice names the line of the repeat, not the first} -body {
+    set path tests/cases/duplicate_device.sizing
+    set lines [lsearch -all -regexp [split [slurp $path] \n] {^\s*m_cs\s}]
+    list [llength $lines] [lindex [error_parts [lindex [lustersizer emit $path --out [scratch line4]] 2]] 1]
+} -result [list 2 [expr {[lindex [lsearch -all -regexp [split [slurp tests/cases/duplicate_device.sizing] \n] {^\s*m_cs\s}] 1] + 1}]]
+
+test line-duplicate-top {a top-level key given twice names the line of the repeat} -body {
+    set path [file join [scratch twice] twice.sizing]
+    set chan [open $path w]
+    puts -nonewline $chan "[slurp specs/lstia_ota.sizing]vdd 1.8\n"
+    close $chan
+    lassign [lustersizer emit $path --out [scratch twice-out]] code out err
+    list $code [lrange [error_parts $err] 1 2]
+} -result [list 2 [list [llength [split [slurp specs/lstia_ota.sizing] \n]] vdd]]
+
+test empty-says-so {an empty sizing (blank and comment lines only) says it is empty} -body {
+    lassign [lustersizer emit tests/cases/empty.sizing --out [scratch empty]] code out err
+    list $code [string match "lustersizer: tests/cases/empty.sizing: file: empty: *" $err]
+} -result {2 1}
+
 test line-limit {a limit names the line of the device} -body {
     lindex [error_parts [lindex [lustersizer emit tests/cases/pfet_lvt_l.sizing --out [scratch line3]] 2]] 1
 } -result [line_of tests/cases/pfet_lvt_l.sizing {^\s*m_in_p_p\s}]

@@ -18,8 +18,14 @@ proc ::lustersizer::simcheck::deck {bench netlist corner temp} {
         error "no kit models at $models"
     }
     set body [lrange [split [string trimright $bench \n] \n] 1 end]
-    return [join [list "* simcheck: bench at $corner $temp C" ".lib $models $corner" \
-        ".temp $temp" ".include [file normalize $netlist]" {*}$body] \n]\n
+    # Paths in double quotes: a folder name may hold a space, but not a double quote.
+    foreach path [list $models [file normalize $netlist]] {
+        if {[string first \" $path] >= 0} {
+            error "a path with a double quote cannot go into a deck: $path"
+        }
+    }
+    return [join [list "* simcheck: bench at $corner $temp C" ".lib \"$models\" $corner" \
+        ".temp $temp" ".include \"[file normalize $netlist]\"" {*}$body] \n]\n
 }
 
 # Runs deck (a text) in folder dir with its own .spiceinit; returns the log.

@@ -12,6 +12,16 @@ namespace eval ::lustersizer::sizing {
     }
     # Shortest gate length of each MOS type, um.
     variable lmin {nfet_01v8 0.15 nfet_01v8_lvt 0.15 pfet_01v8 0.15 pfet_01v8_lvt 0.35}
+    # Largest sizes a cell of this block can use (um, or a number), each with what it is.
+    variable most {
+        w      {1000 "total width of a MOS instance"}
+        finger {20   "finger width w/nf of a MOS instance"}
+        l      {20   "gate length (the kit's binned models of these four MOS types end at 20.2 um)"}
+        nf     {64   "number of fingers of a MOS instance"}
+        count  {16   "number of equal instances of a role"}
+    }
+    # Sizes of the kit's MIM generator, which draws 2 to 30 um and clamps anything else.
+    variable mim {2 30}
     variable eps 1e-9
     variable path ""
     variable lines {}
@@ -30,19 +40,27 @@ proc ::lustersizer::sizing::fail {key message {line ""}} {
     return -code error -errorcode LUSTERSIZER "$where: $key: $message"
 }
 
-# The line where a dotted key is written: each part is looked for from the previous one on.
-proc ::lustersizer::sizing::line_of {key} {
+# The line where a dotted key is written: each part is looked for from the previous one on;
+# with nth > 1 the last part is the nth one written there (a key given twice).
+proc ::lustersizer::sizing::line_of {key {nth 1}} {
     variable lines
     set from 0
     set found ""
-    foreach part [split $key .] {
+    set parts [split $key .]
+    for {set k 0} {$k < [llength $parts]} {incr k} {
+        set part [lindex $parts $k]
+        set pattern "(^|\[\\s\{\])[regsub -all {\W} $part {\\&}](\[\\s\}\]|$)"
+        set left [expr {$k == [llength $parts] - 1 ? $nth : 1}]
         for {set i $from} {$i < [llength $lines]} {incr i} {
-            if {[regexp "(^|\[\\s\{\])[regsub -all {\W} $part {\\&}](\[\\s\}\]|$)" [lindex $lines $i]]} {
+            if {[regexp $pattern [lindex $lines $i]]} {
                 set found [expr {$i + 1}]
-                set from $i
-                break
+                if {[incr left -1] == 0} {
+                    break
+                }
             }
         }
+        # The next part is looked for from this line on: a device's fields share its line.
+        set from [expr {$found eq "" ? 0 : $found - 1}]
     }
     return $found
 }
@@ -108,7 +126,7 @@ proc ::lustersizer::sizing::as_dict {key value} {
     foreach {k v} $value {
         set name [expr {$key eq "" ? $k : "$key.$k"}]
         if {[dict exists $seen $k]} {
-            fail $name "given twice"
+            fail $name "given twice" [line_of $name 2]
         }
         dict set seen $k $v
     }
@@ -130,6 +148,16 @@ proc ::lustersizer::sizing::count {key value} {
         fail $key "must be a positive integer, not \"$value\""
     }
     return [scan $value %d]
+}
+
+# A size must not pass its largest value in the table `most`, named by what.
+proc ::lustersizer::sizing::at_most {key value what} {
+    variable most
+    variable eps
+    lassign [dict get $most $what] max reason
+    if {$value > $max + $eps} {
+        fail $key "[fmt $value] is over $max, the largest $reason"
+    }
 }
 
 # value in [lo, hi]; the edges themselves are inside.
@@ -165,6 +193,9 @@ proc ::lustersizer::sizing::read {file} {
     }
     set text [strip_comments $text]
     set lines [split $text \n]
+    if {[string trim $text] eq ""} {
+        fail file "empty: no keys, only blank or comment lines (a sizing gives cell vdd vcm currents devices passives)"
+    }
     if {[catch {llength $text} message]} {
         syntax_error $text $message
     }
@@ -251,6 +282,7 @@ proc ::lustersizer::sizing::entries {section body kinds} {
 proc ::lustersizer::sizing::entry {key kind body} {
     variable fields
     variable lmin
+    variable mim
     variable eps
     set body [as_dict $key $body]
     set need [dict get $fields $kind]
@@ -274,6 +306,7 @@ proc ::lustersizer::sizing::entry {key kind body} {
         set raw [dict get $body $field]
         if {$field in {nf count}} {
             dict set out $field [count $key.$field $raw]
+            at_most $key.$field [dict get $out $field] $field
             continue
         }
         set value [number $key.$field $raw]
@@ -284,21 +317,24 @@ proc ::lustersizer::sizing::entry {key kind body} {
     }
     switch $kind {
         nfet - pfet {
+            at_most $key.w [dict get $out w] w
             set finger [expr {[dict get $out w] / [dict get $out nf]}]
             if {$finger < 0.42 - $eps} {
                 fail $key.w "finger width w/nf = [fmt $finger] is under 0.42"
             }
+            at_most $key.w $finger finger
             set min [dict get $lmin $type]
             if {[dict get $out l] < $min - $eps} {
                 fail $key.l "[fmt [dict get $out l]] is under $min for $type"
             }
+            at_most $key.l [dict get $out l] l
         }
         res {
             within $key.l [dict get $out l] 0.5 4000
         }
         cap {
-            within $key.w [dict get $out w] 1 30
-            within $key.l [dict get $out l] 1 30
+            within $key.w [dict get $out w] {*}$mim
+            within $key.l [dict get $out l] {*}$mim
         }
     }
     return $out

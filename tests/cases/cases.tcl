@@ -6,7 +6,8 @@
 #   drop PATTERN            the line matching PATTERN goes
 #   after PATTERN TEXT      TEXT goes in as a line after the line matching PATTERN
 #   sub PATTERN WITH        regsub on the line matching PATTERN
-# Each edit must match exactly one line.
+#   clear                   every line goes (the file keeps its generated header only)
+# Each edit but clear must match exactly one line.
 
 set cases {
     missing_device      devices.m_cs        {{drop {^\s*m_cs\s}}}
@@ -44,10 +45,18 @@ set cases {
     pfet_lvt_l          devices.m_in_p_p.l  {{set m_in_p_p l 0.34}}
     res_l_low           passives.r_z.l      {{set r_z l 0.49}}
     res_l_high          passives.r_dv_1.l   {{set r_dv_1 l 4000.1}}
-    cap_w_low           passives.c_z.w      {{set c_z w 0.9}}
+    cap_w_low           passives.c_z.w      {{set c_z w 1.99}}
     cap_w_high          passives.c_z.w      {{set c_z w 30.1}}
-    cap_l_low           passives.c_z.l      {{set c_z l 0.9}}
+    cap_l_low           passives.c_z.l      {{set c_z l 1.99}}
     cap_l_high          passives.c_z.l      {{set c_z l 30.1}}
+    mos_w_high          devices.m_cs.w      {{set m_cs w 1000.1} {set m_cs nf 64}}
+    finger_width_high   devices.m_cs.w      {{set m_cs w 201}}
+    nfet_l_high         devices.m_cs.l      {{set m_cs l 20.01}}
+    pfet_lvt_l_high     devices.m_in_p_p.l  {{set m_in_p_p l 20.01}}
+    nf_high             devices.m_cs.nf     {{set m_cs nf 65} {set m_cs w 65}}
+    count_high          devices.m_cs.count  {{set m_cs count 17}}
+    count_high_passive  passives.c_z.count  {{set c_z count 17}}
+    empty               file                {{clear}}
     nf_zero             devices.m_cs.nf     {{set m_cs nf 0}}
     nf_fraction         devices.m_cs.nf     {{set m_cs nf 1.5}}
     count_zero          devices.m_cs.count  {{set m_cs count 0}}
@@ -67,11 +76,18 @@ set cases {
     inside_pfet_lvt_l   pass {{set m_in_p_p l 0.35}}
     inside_res_l_low    pass {{set r_z l 0.5}}
     inside_res_l_high   pass {{set r_dv_1 l 4000}}
-    inside_cap_low      pass {{set c_z w 1} {set c_z l 1}}
+    inside_cap_low      pass {{set c_z w 2} {set c_z l 2}}
     inside_cap_high     pass {{set c_z w 30} {set c_z l 30}}
     inside_vdd          pass {{top vdd 2}}
     inside_vcm          pass {{top vcm 1.79}}
     inside_current_zero pass {{sub {^\s*startup_ua\s} {0.5} {0}}}
     count_two           pass {{set m_cs count 2} {set c_z count 2}}
+    inside_mos_w_high   pass {{set m_cs w 1000} {set m_cs nf 64}}
+    inside_finger_high  pass {{set m_cs w 200}}
+    inside_nfet_l_high  pass {{set m_cs l 20}}
+    inside_pfet_lvt_l_high pass {{set m_in_p_p l 20}}
+    inside_nf_high      pass {{set m_cs nf 64} {set m_cs w 64}}
+    inside_count_high   pass {{set m_cs count 16} {set c_z count 16}}
+    inside_draw_high    pass {{set m_tail_n w 1000} {set m_tail_n nf 50} {set m_tail_n l 20} {set m_tail_p nf 64} {set m_pd_o1 count 16} {set c_z w 30} {set c_z l 30} {set r_dv_1 l 4000}}
     comment_inside      pass {{after {^\s*m_cs\s} {    # a comment inside the devices block}}}
 }

@@ -46,6 +46,9 @@ proc ::cases::edit {lines edit} {
             set i [find $lines $pattern]
             return [linsert $lines [expr {$i + 1}] $text]
         }
+        clear {
+            return {}
+        }
         sub {
             lassign $args pattern what with
             set i [find $lines $pattern]
