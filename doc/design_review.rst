@@ -293,3 +293,103 @@ start-up 0.10 to 0.43 us from an EN edge, 0.81 to 0.97 us after a VDD ramp with 
 tied high, 0.06 to 0.17 us from the rails; 20 EN cycles at fs 125 C and ss -40 C,
 worst 1.22 us, no latch; open-loop gain at least 54.7 dB with passives high;
 differential phase margin at least 67.3 deg with passives low.
+
+Cases of the first cut tried as a new user
+------------------------------------------
+
+The first cut (commit c0f1964) was tried as a new user would and probed with bad input.
+Most bad sizings already failed with one line, exit 2 and nothing written; these eight
+cases did not. Each repair has its test in make test (the test names are those of
+``tests/*.test``).
+
+.. list-table:: Cases of the first cut's trial
+   :header-rows: 1
+   :widths: 3 24 27 26 20
+
+   * - #
+     - Case
+     - What happened
+     - Fix
+     - Test
+   * - 1
+     - No upper limit on sizes.
+     - A MOS w of 1e6 um passed the reader and ``make gds`` wrote a 441 MB GDS with
+       exit 0; an l of 1e6 um passed too and Magic failed with "Box out of bounds" inside
+       a 20-line log tail.
+     - The reader's largest sizes: MOS w 1000 um, finger width w/nf 20 um, l 20 um (the
+       kit's binned models of the four MOS types end at 20.2 um), nf 64, count 16 (every
+       kind); MIM w and l 2 to 30 um (the kit generator's range: it clamps anything else
+       without an error, so the old lower limit of 1 um drew a larger capacitor than the
+       netlist's); resistor l 0.5 to 4000 um as before. Exit 2, one line naming the key,
+       nothing written.
+     - sizing.test: fail-/keep- cases mos_w_high, finger_width_high, nfet_l_high,
+       pfet_lvt_l_high, nf_high, count_high, count_high_passive, cap_w_low, cap_l_low
+       and pass- cases just inside each; flow.test gds-largest-sizes draws a sizing with
+       devices at the largest sizes. Listed miss limits-model-check: some sizes inside
+       the limits fail BSIM4's check at ss (signoff/pending).
+   * - 2
+     - A ``make gds`` stopped part-way leaves a writer behind.
+     - make stopped by its process id left Magic running; an immediate re-run finished,
+       then the orphan wrote a corrupt GDS and the previous sizing's LEF over its result.
+     - Magic draws in a run folder of its own (build/magic/CELL.PID) from a copy of the
+       layout script taken as the run begins; GDS and LEF move into build/gds and
+       build/views/lef only when Magic exits 0 and no later run of the cell has begun; a
+       TERM, INT or HUP of the recipe stops its Magic.
+     - flow.test: gds-corrupt-rebuilt (a planted corrupt GDS and LEF are drawn again),
+       gds-stopped-term (make stopped by TERM while Magic runs: its Magic writes
+       nothing), gds-stopped-kill (make killed: its recipe runs on and its late result is
+       dropped).
+   * - 3
+     - Two runs of make test in one clone share build/tests/.
+     - False failures ("no idd_ma = value line").
+     - tests/all.tcl gives each run its own scratch folder build/tests/run-PID, passed to
+       the test files in LUSTERSIZER_TEST_RUN; removed after a passing run, kept and named
+       after a failing one.
+     - flow.test two-runs: two runs of sizing.test at once both pass.
+   * - 4
+     - Paths with spaces.
+     - ``make views SIZING="a b.sizing"`` failed; in a checkout whose path holds a space,
+       7 tests failed on unquoted ``.include`` lines, and studies/first_cut/run.sh failed
+       the same way.
+     - The Makefile quotes the sizing, the Magic start-up file and the paths of the gds
+       recipe; the test decks (lib/lustersizer/simcheck.tcl) and run.sh put ``.lib`` and
+       ``.include`` paths in double quotes, and refuse a path that holds a double quote.
+     - flow.test space-views, space-gds, space-study (make and run.sh in a copy whose
+       path holds a space); simcheck.test op-path-space (views emitted into a folder with
+       a space, the op bench run on them), deck-quote-in-path.
+   * - 5
+     - A missing environment is reported late and buried.
+     - PDK_ROOT unset gave a Magic traceback and 11 test failures; no ngspice gave 8 test
+       failures.
+     - Before any goal but clean, make checks PDK_ROOT (and sky130A under it), tclsh,
+       ngspice, magic, netgen and signoff, and stops with one line naming what is
+       missing (exit 2).
+     - flow.test env-empty-test, env-empty-all (PATH and PDK_ROOT at an empty folder),
+       env-no-pdk-root, env-no-ngspice, env-clean.
+   * - 6
+     - Small messages.
+     - No argument said ``unknown command ""``; ``emit X --out`` with no folder said
+       ``unexpected argument "--out"`` (and ``--out ""`` wrote into the working folder,
+       found in the repair); a device given twice pointed at the first entry's line; an
+       empty sizing said ``cell: missing key``; run.sh with no deck said ``$1: unbound
+       variable`` and with a missing deck left a half-written run.sp.
+     - The usage on stderr with exit 2; "--out needs a folder" for a missing or empty
+       folder; the repeat's line; "file: empty: ..."; run.sh prints its usage or "no
+       study deck" (exit 2) before it writes anything, and writes run.sp to a temporary
+       name first.
+     - emit.test cli-no-command, cli-out-missing, cli-out-empty; sizing.test
+       line-duplicate, line-duplicate-top, empty-says-so and fail-empty; flow.test
+       study-no-deck, study-missing-deck, study-odd-corners.
+   * - 7
+     - README.
+     - It did not say how to set up, that ``make`` exits 0 on SIGNOFF OPEN, how many
+       cores the steps use and how long they take, or where the tests write.
+     - README sections on set-up, the verdict, cores and times (with the run that
+       measured them) and the tests' scratch folders.
+     - None: a document.
+   * - 8
+     - Pending keys ``lustersizer:tool:*``.
+     - They read like signoff's 'tool:' rows, which mean a fault of the sign-off command.
+     - Renamed ``lustersizer:step:*``; no project key or project reason uses 'tool:'.
+     - pending.test pending-keys and its cases (a tool key, a tool: reason, a garbled
+       row, a key of neither form, a missing file); pending-known-misses.

@@ -119,19 +119,14 @@ proc restore_env {saved} {
     }
 }
 
-# Runs a command in folder dir with the environment changed by changes ({NAME VALUE ...};
-# a VALUE of {} unsets NAME), and without the outer make's MAKEFLAGS, MAKELEVEL and MFLAGS.
-# The command's first word is looked up on the PATH of this process. Returns
-# {exit-code stdout stderr}.
-proc run_in {dir changes args} {
+# Evaluates script in the caller with dir as the working folder and the environment changed
+# by changes ({NAME VALUE ...}; a VALUE of {} unsets NAME), without the outer make's
+# MAKEFLAGS, MAKELEVEL and MFLAGS; then puts folder and environment back. Returns the
+# script's result, or its error.
+proc in_folder {dir changes script} {
     global env
     set saved [array get env]
     set here [pwd]
-    set err [file normalize [file join $::run stderr-run-[pid]]]
-    set tool [lindex [auto_execok [lindex $args 0]] 0]
-    if {$tool eq ""} {
-        error "[lindex $args 0] is not on PATH"
-    }
     foreach name {MAKEFLAGS MAKELEVEL MFLAGS} {
         unset -nocomplain env($name)
     }
@@ -143,13 +138,33 @@ proc run_in {dir changes args} {
         }
     }
     cd $dir
-    set code 0
-    if {[catch {exec $tool {*}[lrange $args 1 end] 2> $err} out options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
+    catch {uplevel 1 $script} result options
     cd $here
     restore_env $saved
+    return -options $options $result
+}
+
+# The path of a command on the PATH of this process, or an error.
+proc tool_path {name} {
+    set tool [lindex [auto_execok $name] 0]
+    if {$tool eq ""} {
+        error "$name is not on PATH"
+    }
+    return $tool
+}
+
+# Runs a command in folder dir with the environment changed as in_folder does; its first
+# word is looked up on the PATH of this process. Returns {exit-code stdout stderr}.
+proc run_in {dir changes args} {
+    set err [file normalize [file join $::run stderr-run-[pid]]]
+    set tool [tool_path [lindex $args 0]]
+    set code 0
+    in_folder $dir $changes {
+        if {[catch {exec $tool {*}[lrange $args 1 end] 2> $err} out options]} {
+            set status [dict get $options -errorcode]
+            set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+        }
+    }
     set stderr [slurp $err]
     file delete $err
     return [list $code $out $stderr]
@@ -158,21 +173,10 @@ proc run_in {dir changes args} {
 # Starts a command in the background in folder dir, as run_in does, with stdout and stderr
 # into log. Returns its process id.
 proc start_in {dir log args} {
-    global env
-    set saved [array get env]
-    set here [pwd]
-    set tool [lindex [auto_execok [lindex $args 0]] 0]
-    if {$tool eq ""} {
-        error "[lindex $args 0] is not on PATH"
+    set tool [tool_path [lindex $args 0]]
+    in_folder $dir {} {
+        exec $tool {*}[lrange $args 1 end] > $log 2>@1 &
     }
-    foreach name {MAKEFLAGS MAKELEVEL MFLAGS} {
-        unset -nocomplain env($name)
-    }
-    cd $dir
-    set pid [exec $tool {*}[lrange $args 1 end] > $log 2>@1 &]
-    cd $here
-    restore_env $saved
-    return $pid
 }
 
 # The ids of the processes whose working folder lies in dir (an absolute path; Linux /proc).

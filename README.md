@@ -7,6 +7,21 @@ block to the sign-off tool `signoff`. This is the first cut: the OTA `lstia_ota`
 emitted from the sizing file `specs/lstia_ota.sizing`. The spec file and the sizer come
 later; everything not built yet stands in `signoff/pending`.
 
+## Set-up
+
+The project needs the machine image it is developed on, and installs nothing of its own:
+
+- `PDK_ROOT` naming a folder that holds the SKY130 kit `sky130A` (the machine image sets it);
+- on `PATH`, the machine image's tools: tclsh 8.6 with tcllib (tcltest comes with Tcl),
+  ngspice, magic, netgen, klayout, and `signoff`, the sign-off command. `signoff` comes
+  with the machine image (CI gets a fresh copy of it); no package registry has it, and the
+  project never installs, edits or copies it.
+
+`make` (every goal but `make clean`) checks `PDK_ROOT`, sky130A under it, tclsh, ngspice,
+magic, netgen and signoff before it runs a step, and stops with one line naming what is
+missing (exit 2). `.ci/run` also installs the Debian packages make, tcl8.6 and tcllib when
+they are missing.
+
 ## On a fresh machine
 
 | command | what it does |
@@ -14,31 +29,72 @@ later; everything not built yet stands in `signoff/pending`.
 | `make` | the main job: the views, the layout, then `signoff run signoff/lstia.toml` |
 | `make test` | the tests (tcltest) |
 
-Only a last line `SIGNOFF PASS` from `signoff run` means the block is signed off.
-`SIGNOFF OPEN` means every failure is listed in `signoff/pending` with its reason: the
-block is not signed off yet.
+`make` exits 0 when signoff says SIGNOFF OPEN, so its exit code does not say whether the
+block is signed off: only the last line does. Only a last line `SIGNOFF PASS` from
+`signoff run` means the block is signed off. `SIGNOFF OPEN` means every failure is listed
+in `signoff/pending` with its reason: the block is not signed off yet.
 
-## Tools it needs
+## Cores and times
 
-- tclsh 8.6 with tcllib
-- ngspice
-- magic
-- netgen
-- klayout
-- the SKY130 kit (sky130A) under `$PDK_ROOT`
-- `signoff`, the sign-off tool
+`make` runs one step at a time. Each step but signoff uses one core: the emitter is one
+tclsh, Magic one process, the tests one tclsh at a time with one ngspice thread a run (the
+test two-runs runs two test runs at once). `signoff run` spreads its checks and
+simulations over the machine's cores. Times of `.ci/run` on a clean clone of commit
+59f24ce, in a HOME of its own:
+
+| step | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| install (nothing to install) | 0 s | 0 s |
+| build: `make views gds` | 2 s | 3 s |
+| `make test` | 75 s | 73 s |
+| `signoff run signoff/lstia.toml` | 13 s | 22 s |
+| total | 90 s | 98 s |
+
+On 8 cores `signoff run` alone took 10.4 s and 44 s of CPU, about four cores busy on
+average (`/usr/bin/time signoff run signoff/lstia.toml` after `make gds`, same commit).
+
+## Tests
+
+`make test` runs `tclsh tests/all.tcl`. Each run writes under a scratch folder of its own,
+`build/tests/run-PID`, so two runs at once in one clone do not meet; the folder is removed
+after a run in which every test passed, and kept (and named on the console) after one that
+failed. Tests of the Makefile and of the study runner run make in a copy of the sources
+inside that folder, never in the clone itself. Tests that fail today are listed misses:
+`tests/known_misses.tcl` names each with its reason, all.tcl prints them after every run,
+and each stands in `signoff/pending`; `tclsh tests/all.tcl -constraints knownMiss` runs
+them.
+
+## The sizing file
+
+`specs/lstia_ota.sizing` is a Tcl dict, read with dict and llength checks and never
+sourced. A value outside its range, a missing, unknown or repeated key, a garbled line or
+an empty file stops `lustersizer emit` with one line `FILE:LINE: KEY: message` (exit 2),
+and nothing is written. The ranges (lib/lustersizer/sizing.tcl):
+
+| size | range |
+|---|---|
+| MOS w, the total width of one instance | finger width w/nf from 0.42 to 20 um; w at most 1000 um |
+| MOS l | from the type's shortest (0.15 um; pfet_01v8_lvt 0.35 um) to 20 um, where the kit's binned models end (20.2 um) |
+| MOS nf | 1 to 64 |
+| count, equal instances of a role | 1 to 16 |
+| resistor l | 0.5 to 4000 um |
+| MIM w and l | 2 to 30 um, the kit generator's range |
+
+Some sizes inside these ranges still fail the kit models' own check at ss (a listed miss,
+in `signoff/pending`); the op bench's test runs the sizing in use at every process corner
+with that check on.
 
 ## Other steps
 
 | command | what it does |
 |---|---|
 | `make views` | netlists, benches and layout scripts from the sizing into `build/views/` (`make views SIZING=FILE` for another sizing) |
-| `make gds` | Magic draws each cell: `build/gds/CELL.gds` and `build/views/lef/CELL.lef` |
+| `make gds` | Magic draws each cell in a run folder of its own, `build/magic/CELL.PID`; `build/gds/CELL.gds` and `build/views/lef/CELL.lef` appear only when Magic has finished without error, and a failed run keeps its folder and log |
 | `make update-views` | a developer's step: copies `build/views/` over the committed `cells/`, `benches/`, `layout/` and `lef/`; CI never runs it |
 | `make clean` | removes `build/` |
 | `.ci/run` | what CI runs: one build, `make test`, then `signoff run` on that build, with each step's time |
 | `tclsh bin/lustersizer help` | the tool's own commands |
-| `studies/first_cut/run.sh DECK` | a schematic study deck of the first cut at 15 corners (studies/first_cut/README.md); not a sign-off |
+| `studies/first_cut/run.sh DECK [CORNER TEMP ...]` | a schematic study deck of the first cut, at 15 corners unless corners are given (studies/first_cut/README.md); not a sign-off |
 
 ## Folders
 
@@ -52,7 +108,7 @@ block is not signed off yet.
 | `layout/` | Magic Tcl layout scripts, generated | yes |
 | `lef/` | LEF written by Magic | yes |
 | `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `pending`; `first_cut_study.toml`, a study configuration CI never runs | yes |
-| `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs | yes |
+| `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl` | yes |
 | `doc/` | `design_review.rst`: the design review's findings and what covers each | yes |
 | `studies/` | study decks, not signed off (`studies/first_cut/` now) | yes |
-| `build/` | everything built: views, GDS, extraction, run folders | no |
+| `build/` | everything built: views, GDS, extraction, run folders, the tests' scratch folders | no |

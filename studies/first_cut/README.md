@@ -4,7 +4,10 @@ Decks that chose and checked the first-cut sizing (specs/lstia_ota.sizing). Not 
 they run on the schematic, with ideal Rf, Cf, Cs and CL where a TIA is needed, with the
 passives at their nominal corner. Run `make views` first, then
 `studies/first_cut/run.sh DECK` (15 runs: tt ss ff sf fs at -40, 27 and 125 C, one run
-folder each under build/studies/first_cut/, one ngspice thread).
+folder each under build/studies/first_cut/, one ngspice thread), or
+`studies/first_cut/run.sh DECK CORNER TEMP ...` for the corners given. A missing deck or
+netlist, or a corner without its temperature, stops it with one line (exit 2) before it
+writes anything.
 
 | deck | what it prints |
 |---|---|
