@@ -6,6 +6,8 @@ CELLS  := lstia_ota
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VIEWS  := cells benches layout lef
 TOOLS  := tclsh ngspice magic netgen signoff
+# A word for the shell, in single quotes: no $, backquote or space of it is expanded.
+shell_quote = '$(subst ','\'',$(1))'
 
 .PHONY: all views gds signoff test update-views clean
 
@@ -14,7 +16,7 @@ all: signoff
 # Before any step but clean: the kit under PDK_ROOT and the machine image's tools on PATH.
 # What is missing stops make with one line (exit 2).
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
-kit_missing := $(if $(PDK_ROOT),$(shell test -d "$(PDK_ROOT)/sky130A" || echo "PDK_ROOT ($(PDK_ROOT)) holds no sky130A"),PDK_ROOT is not set)
+kit_missing := $(if $(PDK_ROOT),$(if $(shell test -d $(call shell_quote,$(PDK_ROOT)/sky130A) && echo yes),,PDK_ROOT ($(PDK_ROOT)) holds no sky130A),PDK_ROOT is not set)
 tools_missing := $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool) 2>/dev/null),,$(tool))))
 env_missing := $(kit_missing)$(if $(and $(kit_missing),$(tools_missing)),; )$(if $(tools_missing),not on PATH: $(tools_missing))
 ifneq ($(env_missing),)
@@ -24,13 +26,16 @@ endif
 
 # Netlists, benches and layout scripts from the sizing, into build/views/.
 views:
-	tclsh bin/lustersizer emit "$(SIZING)"
+	tclsh bin/lustersizer emit $(call shell_quote,$(SIZING))
 
 # Magic draws each cell in a run folder of its own, build/magic/CELL.PID, from a copy of
-# build/views/layout/CELL.tcl taken as the run begins. Its GDS and LEF move to build/gds/CELL.gds and
-# build/views/lef/CELL.lef only when Magic exits 0 and no later run of the cell has begun,
-# so a run stopped part-way never writes over a later result; a stop (TERM, INT, HUP) of
-# this recipe stops its Magic too. A failed run keeps its folder and prints its error.
+# build/views/layout/CELL.tcl taken as the run begins. Its GDS and LEF move to
+# build/gds/CELL.gds and build/views/lef/CELL.lef only when Magic exits 0 and no later run
+# of the cell has begun, so a run stopped part-way never writes over a later result. A TERM,
+# INT or HUP of this recipe stops its Magic too; make passes a TERM on to the recipe, but
+# after an INT, HUP or KILL of make alone the recipe runs on, and its result counts only
+# if no later run has begun. A failed or stopped run keeps its folder and log; a dropped
+# result is removed with its folder; make clean removes them all.
 gds: views
 	@mkdir -p build/gds build/views/lef build/magic
 	@for cell in $(CELLS); do \
@@ -40,7 +45,7 @@ gds: views
 	  cp "build/views/layout/$$cell.tcl" "$$run/$$cell.tcl"; \
 	  echo "magic: $$cell in $$run"; \
 	  trap 'kill $$pid 2>/dev/null; exit 1' TERM INT HUP; \
-	  (cd "$$run" && exec magic -dnull -noconsole -rcfile "$(MAGICRC)" \
+	  (cd "$$run" && exec magic -dnull -noconsole -rcfile $(call shell_quote,$(MAGICRC)) \
 	     "$$cell.tcl" < /dev/null > magic.log 2>&1) & pid=$$!; \
 	  if ! wait $$pid; then \
 	    grep -m 1 "layout:" "$$run/magic.log" || tail -5 "$$run/magic.log"; \
@@ -50,7 +55,8 @@ gds: views
 	  for out in gds lef; do \
 	    test -s "$$run/$$cell.$$out" || { echo "magic wrote no $$cell.$$out; log: $$run/magic.log"; exit 1; }; \
 	  done; \
-	  test "$$(cat "build/magic/$$cell.latest")" = "$$$$" || { echo "a later run of $$cell has begun; this one's result is dropped"; exit 1; }; \
+	  test "$$(cat "build/magic/$$cell.latest")" = "$$$$" || { \
+	    echo "a later run of $$cell has begun; this one's result is dropped"; rm -rf "$$run"; exit 1; }; \
 	  mv "$$run/$$cell.gds" "build/gds/$$cell.gds"; \
 	  mv "$$run/$$cell.lef" "build/views/lef/$$cell.lef"; \
 	  rm -rf "$$run"; \

@@ -351,12 +351,15 @@ cases did not. Each repair has its test in make test (the test names are those o
      - ``make views SIZING="a b.sizing"`` failed; in a checkout whose path holds a space,
        7 tests failed on unquoted ``.include`` lines, and studies/first_cut/run.sh failed
        the same way.
-     - The Makefile quotes the sizing, the Magic start-up file and the paths of the gds
-       recipe; the test decks (lib/lustersizer/simcheck.tcl) and run.sh put ``.lib`` and
-       ``.include`` paths in double quotes, and refuse a path that holds a double quote.
-     - flow.test space-views, space-gds, space-study (make and run.sh in a copy whose
-       path holds a space); simcheck.test op-path-space (views emitted into a folder with
-       a space, the op bench run on them), deck-quote-in-path.
+     - The Makefile puts the sizing, the kit path and the Magic start-up file in single
+       quotes and quotes the paths of the gds recipe; the test decks
+       (lib/lustersizer/simcheck.tcl) and run.sh quote the ``.include`` path and name the
+       kit's models through a link ``kit`` in the run folder, since ngspice-45 takes no
+       quoted ``.lib`` path.
+     - flow.test space-views (a sizing named ``a b'c`d.sizing``), space-gds and
+       space-study (make and run.sh in a copy whose path holds a space, with a PDK_ROOT
+       that holds one); simcheck.test op-path-space, op-kit-path-space,
+       deck-quote-in-path.
    * - 5
      - A missing environment is reported late and buried.
      - PDK_ROOT unset gave a Magic traceback and 11 test failures; no ngspice gave 8 test
@@ -393,3 +396,91 @@ cases did not. Each repair has its test in make test (the test names are those o
      - Renamed ``lustersizer:step:*``; no project key or project reason uses 'tool:'.
      - pending.test pending-keys and its cases (a tool key, a tool: reason, a garbled
        row, a key of neither form, a missing file); pending-known-misses.
+
+A second reviewer, with no part in the repairs, tried them at commit 59f24ce as a new user
+and with hostile input (all in a clone of its own), and undid each repair in turn to see
+its test fail. Each test of that commit failed with its repair undone, except those in
+the last row below. The tests added after it were each run once with the fix undone, and
+failed: line-duplicate_field, line-duplicate_field_last, fail-huge_w, fail-huge_current,
+huge-says-so, fail-mos_w_hair_high, cli-out-dash, cli-out-folder-in-way, cli-empty-name,
+cli-name-newline, op-kit-path-space and six study cases (help, not-a-deck, other-folder,
+bad-corner, bad-temp, late-bad) with the files of 59f24ce; space-views and space-gds with
+the sizing and the start-up file unquoted; gds-magic-fails with Magic's exit status
+ignored. Under 59f24ce's run.sh the study case not-a-deck left ngspice running on
+README.md's text until it was stopped (12 CPU-minutes). What the review found, and what
+became of it:
+
+.. list-table:: Findings of the review of the repairs
+   :header-rows: 1
+   :widths: 3 40 37 20
+
+   * - #
+     - Finding
+     - Outcome
+     - Test
+   * - 1
+     - A field given twice on one line named the next line that held the field's name
+       (the repair counted lines, not repeats).
+     - Fixed: the repeats on each line are counted.
+     - sizing.test line-duplicate_field, line-duplicate_field_last
+   * - 2
+     - A size of 1e309 stopped the tool with "integer value too large to represent",
+       no file, line or key (exit 1).
+     - Fixed: a number that is not finite fails on its key (exit 2).
+     - sizing.test fail-huge_w, fail-huge_current, huge-says-so
+   * - 3
+     - ngspice-45 does not take a quoted ``.lib`` path: a PDK_ROOT with a space broke the
+       test decks and run.sh.
+     - Fixed: the models are named through a link in the run folder.
+     - simcheck.test op-kit-path-space; flow.test space-study, space-gds
+   * - 4
+     - INT or HUP sent to make alone: make passes only TERM on to the recipe, so the
+       recipe and its Magic run on and move their result into build/ later.
+     - Kept as it is and written into the Makefile's comment: such a result counts only
+       while no later run has begun, as after a KILL.
+     - flow.test gds-stopped-kill (the same path)
+   * - 5
+     - A slack of 1e-9 let sizes just past a limit through (w 1000.000000001).
+     - Fixed: the slack is 1e-12, for sizes computed from others (w/nf).
+     - sizing.test fail-mos_w_hair_high
+   * - 6
+     - The sizing's name in double quotes in the Makefile: a backquote ran a command, a
+       double quote broke the shell line; an empty name gave ``: file: cannot read``.
+     - Fixed: single quotes; an empty name says so. A ``$`` in SIZING is still expanded
+       by make itself.
+     - flow.test space-views; emit.test cli-empty-name
+   * - 7
+     - A newline in the sizing's path went into the views' first lines as live code.
+     - Fixed: a path with a control character is refused (exit 2).
+     - emit.test cli-name-newline
+   * - 8
+     - ``--out -x`` was read as an option of ``file rename`` and left temporary files.
+     - Fixed: every file command takes ``--``.
+     - emit.test cli-out-dash
+   * - 9
+     - A folder where a view goes: the view was renamed into that folder, exit 0.
+     - Fixed: exit 1, one line, nothing written.
+     - emit.test cli-out-folder-in-way
+   * - 10
+     - run.sh: ``-h`` failed in basename; a deck in another folder ran the project's deck
+       of that name; a mistyped temperature ran at 27 C with exit 0; any file was taken
+       as a deck.
+     - Fixed: ``-h`` prints the usage; a deck must be a .sp file of studies/first_cut/;
+       every corner and temperature is checked before any run folder is written.
+     - flow.test study-help and the study-* cases
+   * - 11
+     - Two ``make gds`` at once: the later result stood in 7 timed tries; a dropped
+       result's folder stayed behind; between the check of the latest run and the move
+       there is a window of a few milliseconds.
+     - The dropped folder is now removed. The window is not closed: a run that passes the
+       check just before a later run begins can still move its result after it.
+     - flow.test gds-stopped-kill; none for the window
+   * - --
+     - Tests that passed with their repair undone: space-gds with the Magic start-up
+       file unquoted; no test failed with Magic's exit status ignored; the study tests
+       and gds-corrupt-rebuilt depended on earlier tests for their build.
+     - space-gds now runs with a PDK_ROOT that holds a space; gds-magic-fails applies
+       a deliberate test bug (tests/cases/magic_error.patch) to a copy and needs the
+       error printed, nothing moved and the run folder kept; the study and GDS tests
+       build their own copy first. run.sh's temporary run.sp has no test.
+     - flow.test space-gds, gds-magic-fails

@@ -48,7 +48,7 @@ test op-model-check {the op bench runs at every process corner with ngspice's mo
 
 test model-check-fails {a fatal model check in a log fails the run} -body {
     set dir [scratch fatal]
-    set deck "* fatal\n.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss\nvd d 0 1.8\nxm d 0 d d sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1\n.control\nop\n.endc\n.end\n"
+    set deck "* fatal\n.lib kit/sky130.lib.spice ss\nvd d 0 1.8\nxm d 0 d d sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1\n.control\nop\n.endc\n.end\n"
     list [catch {::lustersizer::simcheck::run $dir $deck}] [string match *Fatal* [slurp [file join $dir deck.log]]]
 } -result {1 1}
 
@@ -68,6 +68,19 @@ test op-path-space {the op bench runs on views emitted into a folder whose path 
     set log [::lustersizer::simcheck::run [scratch "run with space"] $deck]
     list $code [string match "* *" [file normalize $dir]] [expr {[::lustersizer::simcheck::figure $log idd_ma] > 0}]
 } -result {0 1 1}
+
+test op-kit-path-space {the op bench runs with a PDK_ROOT whose path holds a space} -setup {
+    set keep $env(PDK_ROOT)
+    set spaced [file normalize [file join [scratch "kit with space"] "pdk root"]]
+    file mkdir $spaced
+    file link -symbolic [file join $spaced sky130A] [file normalize [file join $keep sky130A]]
+    set env(PDK_ROOT) $spaced
+} -body {
+    set log [run_bench op]
+    expr {[::lustersizer::simcheck::figure $log idd_ma] > 0}
+} -cleanup {
+    set env(PDK_ROOT) $keep
+} -result 1
 
 test deck-quote-in-path {a netlist path with a double quote cannot go into a deck} -body {
     ::lustersizer::simcheck::deck "* t\n.end\n" {a"b/x.spice} tt 27
@@ -90,7 +103,7 @@ test limits-model-check {MOS sizes inside the reader's limits pass BSIM4's model
     foreach {type w l} $points {
         set pol [expr {[string match n* $type] ? {d g 0 0} : {d g vdd vdd}}]
         foreach corner {tt ss ff sf fs} {
-            set deck "* one device\n.lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner\nvdd vdd 0 1.8\nvd d 0 0.9\nvg g 0 0.9\nxm [join $pol] sky130_fd_pr__$type w=$w l=$l nf=1\n.control\nop\n.endc\n.end\n"
+            set deck "* one device\n.lib kit/sky130.lib.spice $corner\nvdd vdd 0 1.8\nvd d 0 0.9\nvg g 0 0.9\nxm [join $pol] sky130_fd_pr__$type w=$w l=$l nf=1\n.control\nop\n.endc\n.end\n"
             if {[catch {::lustersizer::simcheck::run [scratch limits-$type-$w-$l-$corner] $deck}]} {
                 lappend bad "$type w $w l $l at $corner"
             }

@@ -66,6 +66,13 @@ test line-duplicate {a device given twice names the line of the repeat, not the 
     list [llength $lines] [lindex [error_parts [lindex [lustersizer emit $path --out [scratch line4]] 2]] 1]
 } -result [list 2 [expr {[lindex [lsearch -all -regexp [split [slurp tests/cases/duplicate_device.sizing] \n] {^\s*m_cs\s}] 1] + 1}]]
 
+foreach {name role} {duplicate_field m_cs duplicate_field_last m_pd_o1} {
+    test line-$name "a field given twice on one line names that line ($role)" -body {
+        set path tests/cases/$name.sizing
+        lindex [error_parts [lindex [lustersizer emit $path --out [scratch line-$name]] 2]] 1
+    } -result [line_of tests/cases/$name.sizing "^\\s*$role\\s"]
+}
+
 test line-duplicate-top {a top-level key given twice names the line of the repeat} -body {
     set path [file join [scratch twice] twice.sizing]
     set chan [open $path w]
@@ -74,6 +81,11 @@ test line-duplicate-top {a top-level key given twice names the line of the repea
     lassign [lustersizer emit $path --out [scratch twice-out]] code out err
     list $code [lrange [error_parts $err] 1 2]
 } -result [list 2 [list [llength [split [slurp specs/lstia_ota.sizing] \n]] vdd]]
+
+test huge-says-so {a number too large for a double says it is not finite} -body {
+    lassign [lustersizer emit tests/cases/huge_w.sizing --out [scratch huge]] code out err
+    list $code [string match {*devices.m_tail_n.w: not a finite number: "1e309"*} $err]
+} -result {2 1}
 
 test empty-says-so {an empty sizing (blank and comment lines only) says it is empty} -body {
     lassign [lustersizer emit tests/cases/empty.sizing --out [scratch empty]] code out err

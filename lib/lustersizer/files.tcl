@@ -1,6 +1,7 @@
 # files.tcl -- writes a set of views under one folder, all or none: every text goes to a
 # temporary name in its own folder first, and only when all are written are they renamed.
-# On an error the temporary files and any folder made for them are removed again.
+# On an error the temporary files and any folder made for them are removed again. A path
+# may start with "-" (every file command takes "--"); a folder where a view goes is an error.
 
 namespace eval ::lustersizer::files {}
 
@@ -16,6 +17,9 @@ proc ::lustersizer::files::write_all {dir views} {
                 error "view path $rel is not inside the output folder"
             }
             set path [file join $dir $rel]
+            if {[file isdirectory $path]} {
+                error "$path is a folder, where the view $rel goes"
+            }
             set made [concat [missing_folders [file dirname $path]] $made]
             file mkdir [file dirname $path]
             lappend temps $path$suffix
@@ -26,16 +30,16 @@ proc ::lustersizer::files::write_all {dir views} {
         }
         foreach temp $temps {
             set path [string range $temp 0 end-[string length $suffix]]
-            file rename -force $temp $path
+            file rename -force -- $temp $path
             lappend written $path
         }
     } message]
     if {$status} {
         foreach temp $temps {
-            catch {file delete -force $temp}
+            catch {file delete -force -- $temp}
         }
         foreach folder $made {
-            catch {file delete $folder}
+            catch {file delete -- $folder}
         }
         return -code error "cannot write into $dir: $message"
     }

@@ -6,36 +6,46 @@ namespace eval ::lustersizer::simcheck {
     variable ngspice ngspice
 }
 
-# A deck for ngspice alone: the kit's models at a corner and temperature, the netlist, then
-# the bench below its title line. The run keeps ngspice's model check on.
-proc ::lustersizer::simcheck::deck {bench netlist corner temp} {
+# The kit's combined model folder: a run reaches it through the link kit in its folder.
+proc ::lustersizer::simcheck::kit {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        error "no kit models at $models"
+    set combined [file normalize [file join $env(PDK_ROOT) sky130A libs.tech combined]]
+    if {![file readable [file join $combined sky130.lib.spice]]} {
+        error "no kit models at [file join $combined sky130.lib.spice]"
     }
-    set body [lrange [split [string trimright $bench \n] \n] 1 end]
-    # Paths in double quotes: a folder name may hold a space, but not a double quote.
-    foreach path [list $models [file normalize $netlist]] {
-        if {[string first \" $path] >= 0} {
-            error "a path with a double quote cannot go into a deck: $path"
-        }
-    }
-    return [join [list "* simcheck: bench at $corner $temp C" ".lib \"$models\" $corner" \
-        ".temp $temp" ".include \"[file normalize $netlist]\"" {*}$body] \n]\n
+    return $combined
 }
 
-# Runs deck (a text) in folder dir with its own .spiceinit; returns the log.
+# A deck for ngspice alone: the kit's models at a corner and temperature, the netlist, then
+# the bench below its title line. ngspice-45 takes no quoted .lib path, so the models are
+# named through the link kit that run makes in the run folder (PDK_ROOT may hold a space);
+# the netlist's .include path is quoted, and may not hold a double quote.
+proc ::lustersizer::simcheck::deck {bench netlist corner temp} {
+    kit
+    set netlist [file normalize $netlist]
+    if {[string first \" $netlist] >= 0} {
+        error "a path with a double quote cannot go into a deck: $netlist"
+    }
+    set body [lrange [split [string trimright $bench \n] \n] 1 end]
+    return [join [list "* simcheck: bench at $corner $temp C" ".lib kit/sky130.lib.spice $corner" \
+        ".temp $temp" ".include \"$netlist\"" {*}$body] \n]\n
+}
+
+# Runs deck (a text) in folder dir with its own .spiceinit and the link kit to the kit's
+# models; returns the log.
 proc ::lustersizer::simcheck::run {dir deck} {
     variable ngspice
     set tool [auto_execok $ngspice]
     if {$tool eq ""} {
         error "$ngspice is not on PATH"
     }
+    set combined [kit]
     file mkdir $dir
+    file delete -- [file join $dir kit]
+    file link -symbolic [file join $dir kit] $combined
     foreach {name text} [list .spiceinit "set ngbehavior=hsa\nset num_threads=1\n" deck.sp $deck] {
         set chan [open [file join $dir $name] w]
         puts -nonewline $chan $text

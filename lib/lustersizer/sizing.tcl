@@ -22,7 +22,8 @@ namespace eval ::lustersizer::sizing {
     }
     # Sizes of the kit's MIM generator, which draws 2 to 30 um and clamps anything else.
     variable mim {2 30}
-    variable eps 1e-9
+    # Slack for sizes computed from others (w/nf): far below any size that can be drawn.
+    variable eps 1e-12
     variable path ""
     variable lines {}
 }
@@ -40,8 +41,9 @@ proc ::lustersizer::sizing::fail {key message {line ""}} {
     return -code error -errorcode LUSTERSIZER "$where: $key: $message"
 }
 
-# The line where a dotted key is written: each part is looked for from the previous one on;
-# with nth > 1 the last part is the nth one written there (a key given twice).
+# The line where a dotted key is written: each part is looked for from the previous one's
+# line on; with nth > 1, the line of the nth time the last part is written from there (a
+# key given twice, on a line of its own or on the same line).
 proc ::lustersizer::sizing::line_of {key {nth 1}} {
     variable lines
     set from 0
@@ -49,14 +51,13 @@ proc ::lustersizer::sizing::line_of {key {nth 1}} {
     set parts [split $key .]
     for {set k 0} {$k < [llength $parts]} {incr k} {
         set part [lindex $parts $k]
-        set pattern "(^|\[\\s\{\])[regsub -all {\W} $part {\\&}](\[\\s\}\]|$)"
+        set pattern "(?:^|\[\\s\{\])[regsub -all {\W} $part {\\&}](?=\[\\s\}\]|$)"
         set left [expr {$k == [llength $parts] - 1 ? $nth : 1}]
-        for {set i $from} {$i < [llength $lines]} {incr i} {
-            if {[regexp $pattern [lindex $lines $i]]} {
+        for {set i $from} {$i < [llength $lines] && $left > 0} {incr i} {
+            set hits [regexp -all $pattern [lindex $lines $i]]
+            if {$hits} {
                 set found [expr {$i + 1}]
-                if {[incr left -1] == 0} {
-                    break
-                }
+                incr left -$hits
             }
         }
         # The next part is looked for from this line on: a device's fields share its line.
@@ -133,13 +134,17 @@ proc ::lustersizer::sizing::as_dict {key value} {
     return $seen
 }
 
-# A decimal number: no hex, no Inf or NaN.
+# A decimal number: no hex, no Inf or NaN, and none too large for a double (1e309).
 proc ::lustersizer::sizing::number {key value} {
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
             || ![string is double -strict $value]} {
         fail $key "not a number: \"$value\""
     }
-    return [expr {double($value)}]
+    set number [expr {double($value)}]
+    if {[string match -nocase *inf* $number]} {
+        fail $key "not a finite number: \"$value\""
+    }
+    return $number
 }
 
 # A positive integer, written in decimal without leading zeros.

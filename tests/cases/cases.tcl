@@ -26,6 +26,8 @@ set cases {
     unknown_top_key     corner              {{after {^vcm\s} {corner tt}}}
     unknown_field       devices.m_cs.m      {{sub {^\s*m_cs\s} {count 1} {count 1 m 2}}}
     duplicate_device    devices.m_cs        {{after {^\s*m_cs\s} {    m_cs        {type nfet_01v8 w 60 l 0.5 nf 10 count 1}}}}
+    duplicate_field     devices.m_cs.w      {{sub {^\s*m_cs\s} {count 1} {count 1 w 70}}}
+    duplicate_field_last devices.m_pd_o1.type {{sub {^\s*m_pd_o1\s} {count 1} {count 1 type nfet_01v8}}}
     passive_in_devices  devices.r_z         {{drop {^\s*r_z\s}} {after {^\s*m_cs\s} {    r_z         {type res_high_po_0p35 l 1 count 1}}}}
     unknown_type        devices.m_cs.type   {{set m_cs type pfet_01v8}}
     unknown_res_type    passives.r_z.type   {{set r_z type res_generic_po}}
@@ -50,6 +52,9 @@ set cases {
     cap_l_low           passives.c_z.l      {{set c_z l 1.99}}
     cap_l_high          passives.c_z.l      {{set c_z l 30.1}}
     mos_w_high          devices.m_cs.w      {{set m_cs w 1000.1} {set m_cs nf 64}}
+    mos_w_hair_high     devices.m_cs.w      {{set m_cs w 1000.000000001} {set m_cs nf 64}}
+    huge_w              devices.m_tail_n.w  {{set m_tail_n w 1e309}}
+    huge_current        currents.stage1_ua  {{sub {^\s*stage1_ua\s} {104.0} {-1e309}}}
     finger_width_high   devices.m_cs.w      {{set m_cs w 201}}
     nfet_l_high         devices.m_cs.l      {{set m_cs l 20.01}}
     pfet_lvt_l_high     devices.m_in_p_p.l  {{set m_in_p_p l 20.01}}
