@@ -82,7 +82,9 @@ added here the same way (see the last table).
        load a sample (architecture, section 10).
      - .ci/run prints each step's time and the total: 129 s in all on a clean clone of
        d8430cb (install 0 s, build 6 s, make test 104 s, signoff 19 s), on a machine of
-       more than 2 cores; the 2-core figure is CI's. Pending: the mismatch deck.
+       more than 2 cores. On a clean clone of a2792b1 held to 2 cores (``taskset -c
+       0,1``): 115 s (install 0 s, build 3 s, make test 88 s, signoff 24 s); 109 s on 8
+       cores. Pending: the mismatch deck.
    * - 6
      - [[rebuilt]] compared each committed view with itself, since emit wrote over the
        committed files: a sizer change committed without its views passed, and a fault
@@ -122,8 +124,8 @@ added here the same way (see the last table).
      - verify's offset from 40 copies in one deck (architecture, section 3); make test
        within 12 min, each planted patch re-running only the item it breaks
        (architecture, section 10).
-     - make test took 104 s in .ci/run (above). make test runs the tcltest suite only
-       for now. Pending: verify, its offset deck and the planted patches, with the
+     - make test took 104 s in .ci/run (above), 88 s on 2 cores at a2792b1. make test
+       runs the tcltest suite only for now. Pending: verify, its offset deck and the planted patches, with the
        sizer.
 
 Sign-off figures of the first cut

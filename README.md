@@ -40,18 +40,19 @@ in `signoff/pending` with its reason: the block is not signed off yet.
 tclsh, Magic one process, the tests one tclsh at a time with one ngspice thread a run (the
 test two-runs runs two test runs at once). `signoff run` spreads its checks and
 simulations over the machine's cores. Times of `.ci/run` on a clean clone of commit
-59f24ce, in a HOME of its own:
+a2792b1, in an empty HOME of its own, on this 8-core machine and held to two of its cores:
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
 | install (nothing to install) | 0 s | 0 s |
-| build: `make views gds` | 2 s | 3 s |
-| `make test` | 75 s | 73 s |
-| `signoff run signoff/lstia.toml` | 13 s | 22 s |
-| total | 90 s | 98 s |
+| build: `make views gds` | 3 s | 3 s |
+| `make test` | 94 s | 88 s |
+| `signoff run signoff/lstia.toml` | 12 s | 24 s |
+| total | 109 s | 115 s |
 
-On 8 cores `signoff run` alone took 10.4 s and 44 s of CPU, about four cores busy on
-average (`/usr/bin/time signoff run signoff/lstia.toml` after `make gds`, same commit).
+On 8 cores `signoff run` alone took 11.8 s and 53 s of CPU, about four and a half cores
+busy on average (`/usr/bin/time signoff run signoff/lstia.toml` after `make gds`, same
+commit).
 
 ## Tests
 
