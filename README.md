@@ -9,7 +9,8 @@ later; everything not built yet stands in `signoff/pending`.
 
 ## Set-up
 
-The project needs the machine image it is developed on, and installs nothing of its own:
+The project needs the machine image it is developed on; beyond a few Debian packages it
+installs nothing:
 
 - `PDK_ROOT` naming a folder that holds the SKY130 kit `sky130A` (the machine image sets it);
 - on `PATH`, the machine image's tools: tclsh 8.6 with tcllib (tcltest comes with Tcl),
@@ -19,8 +20,8 @@ The project needs the machine image it is developed on, and installs nothing of 
 
 `make` (every goal but `make clean`) checks `PDK_ROOT`, sky130A under it, tclsh, ngspice,
 magic, netgen and signoff before it runs a step, and stops with one line naming what is
-missing (exit 2). `.ci/run` also installs the Debian packages make, tcl8.6 and tcllib when
-they are missing.
+missing (exit 2). `.ci/run` installs the Debian packages make, tcl8.6 and tcllib, and for
+the tests patch and procps, when they are missing.
 
 ## On a fresh machine
 
