@@ -28,18 +28,9 @@ proc scratch {name} {
     return $dir
 }
 
-# Runs bin/lustersizer; returns {exit-code stdout stderr}.
+# Runs bin/lustersizer from the repo's root, as run_in does; returns {exit-code stdout stderr}.
 proc lustersizer {args} {
-    set err [file join $::run stderr[pid]]
-    file mkdir [file dirname $err]
-    set code 0
-    if {[catch {exec [info nameofexecutable] bin/lustersizer {*}$args 2> $err} out options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    set stderr [slurp $err]
-    file delete $err
-    return [list $code $out $stderr]
+    run_in $::root {} [info nameofexecutable] bin/lustersizer {*}$args
 }
 
 proc slurp {path} {
