@@ -486,3 +486,88 @@ became of it:
        error printed, nothing moved and the run folder kept; the study and GDS tests
        build their own copy first. run.sh's temporary run.sp has no test.
      - flow.test space-gds, gds-magic-fails
+
+The common mode after extraction
+--------------------------------
+
+Findings 10, 13 and 14 of the review of the first cut, measured on the extracted layout,
+with what now covers each. Figures: `signoff run signoff/lstia.toml` on the commit that
+mends the circuit (table below); second computations in studies/common_mode/README.md.
+
+.. list-table:: Findings 10, 13 and 14 of the review of the first cut
+   :header-rows: 1
+   :widths: 3 30 33 34
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - The common-mode loop is unstable after extraction: margin -25 deg at fs_125; the
+       loop through Rf is positive feedback at DC at every corner; CMFB loop gain 4 dB
+       at fs_125.
+     - Sense ports cmsp and cmsn on lstia_ota. A common-mode feed-forward in the CMFB
+       pair (two pfet_01v8_lvt 4/1 on the sense side, gates on inp and inn) makes stage
+       1 non-inverting for the common mode. The output common mode is sensed by
+       res_xhigh_po with a MIM capacitor across each (16 x 16 um). CMFB degeneration
+       cut from 114 kOhm to about 40 kOhm; CZ from 20 x 20 to 26 x 26 um. The
+       common-mode reference is a ladder of about 150 kOhm that EN switches on
+       (vcmref 0.8 V, and the detectors' thresholds vlo 0.55 V and vhi 1.05 V); the
+       always-on megaohm divider only parks the outputs while disabled.
+     - Bench loop (pm_cm, whole common-mode loop broken at the OTA outputs) and bench
+       cm (a1cm_vv, rf_loop_vv, cmfb_loop_vv, cmfb_over_rf) at the seven corners.
+       pm_cm 57.0 to 62.3 deg; a1cm_vv 6.2 to 30.8; the CMFB loop exceeds the loop
+       through Rf 15.8 times at ss_125 and more elsewhere (ratios.cmfb_over_rf of the
+       sizing). The loop bench against the loop broken by hand at tt_27: within 0.15
+       deg (pm_dm) and 0.03 deg (pm_cm).
+   * - 13
+     - Noise over the limit at ss_125: 6.13 nV/rtHz.
+     - Stage-1 tails 1.25 times wider with the CMFB tails and diodes (stage-1 current
+       94 to 116 uA at tt 27 C, schematic).
+     - Bench noise at the seven corners: 3.72 to 5.73 nV/rtHz. The hand sum from the
+       operating point misses its 25 % (3.38 against 4.645 at tt_27): a listed miss,
+       lustersizer:second:noise_hand_sum in signoff/pending.
+   * - 14
+     - The output common mode wanders: 0.670 V at fs_125 (weak CMFB; the rail
+       detectors tripped near 0.65 V at 125 C).
+     - Less degeneration; mirror devices with equal finger widths (the nfet tail
+       mirrored 13.9 instead of 16 when its fingers were 5 um against the diode's
+       7.5 um); detectors as differential pairs against vlo and vhi of the ladder.
+     - Bench op prints vocm_v: 0.750 (fs_125) to 0.799 V (sf_m40). Over mismatch:
+       pending with the mismatch bench.
+
+Review of the mended circuit. No reviewer outside the design took part; what follows is
+what was measured while mending it, and what is known to be weak.
+
+.. list-table:: The mended circuit: changes and what was measured
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Measured, or known weak
+   * - Feed-forward devices in the CMFB pair
+     - The CMFB pair now compares a weighted mean of the output and input common modes
+       with vcmref; at DC the two are equal through Rf, so the balance point is the
+       same. a1cm_vv is positive at every corner (6.2 at fs_125). Their noise enters
+       the tails, common to both sides.
+   * - Reference ladder switched by EN
+     - 11.9 uA at tt 27 C. The ladder floats while disabled; ipd 61.6 to 87.2 nA.
+       Start-up and bursts are the next work: a VDD ramp and three EN cycles were run
+       once on the extracted netlist (closing note of the common-mode work).
+   * - Rail detectors against vlo and vhi
+     - With vlo at 0.4 V the schematic op at ff_m40 settled at outputs of 0.41 V with
+       the nfet pair starved; with 0.55 V every corner settles near 0.8 V. A second DC
+       state is not ruled out: the one-DC-state work comes with the start-up benches.
+   * - Power-down of the CMFB pair's sources
+     - Without it, the op at EN low settled on a solution with a node at -10.8 kV
+       (ff_125, extracted), which the range check did not watch; the node is now
+       watched.
+   * - ngspice option rshunt = 1e12 in signoff/lstia.toml
+     - Without it, decks with two or four copies of the cell found no operating point
+       at ff_m40, sf_m40 and ss_m40; it adds 1.2 nA to ipd. Signoff notes that the op
+       and loop benches still reach some operating points through ngspice's transient
+       fallback.
+   * - Layout: a finger under 0.9 um only at l 18 um or more
+     - A pfet_01v8_lvt 0.42 or 0.5 um wide drew drain and source shorted (lvs) at l 1
+       to 8 um; the emitter now refuses such a size (cases layout_finger_long and
+       inside_layout_finger_long). Why the generator's wiring shorts it was not found.

@@ -20,6 +20,9 @@ namespace eval ::lustersizer::sizing {
         nf     {64   "number of fingers of a MOS instance"}
         count  {16   "number of equal instances of a role"}
     }
+    # Ratios a sizing records: cmfb_over_rf, how far the CMFB loop gain exceeds the loop
+    # through Rf at DC, least over the corners (bench cm).
+    variable ratios {cmfb_over_rf}
     # Sizes of the kit's MIM generator, which draws 2 to 30 um and clamps anything else.
     variable mim {2 30}
     # Slack for sizes computed from others (w/nf): far below any size that can be drawn.
@@ -182,7 +185,7 @@ proc ::lustersizer::sizing::fmt {value} {
     return $value
 }
 
-# The checked sizing of a file: {cell vdd vcm currents devices passives}, numbers as
+# The checked sizing of a file: {cell vdd vcm currents ratios devices passives}, numbers as
 # doubles, nf and count as integers, every role of the topology in devices or passives.
 proc ::lustersizer::sizing::read {file} {
     variable path $file
@@ -199,7 +202,7 @@ proc ::lustersizer::sizing::read {file} {
     set text [strip_comments $text]
     set lines [split $text \n]
     if {[string trim $text] eq ""} {
-        fail file "empty: no keys, only blank or comment lines (a sizing gives cell vdd vcm currents devices passives)"
+        fail file "empty: no keys, only blank or comment lines (a sizing gives cell vdd vcm currents ratios devices passives)"
     }
     if {[catch {llength $text} message]} {
         syntax_error $text $message
@@ -212,7 +215,7 @@ proc ::lustersizer::sizing::read {file} {
 
 # The top-level keys, then every section.
 proc ::lustersizer::sizing::check {top text} {
-    set need {cell vdd vcm currents devices passives}
+    set need {cell vdd vcm currents ratios devices passives}
     foreach key [dict keys $top] {
         if {$key ni $need} {
             if {[llength [odd_brace_line $text]]} {
@@ -252,6 +255,24 @@ proc ::lustersizer::sizing::check {top text} {
             fail currents.$name "[fmt $value] is negative"
         }
         dict set out currents $name $value
+    }
+    # Ratios the sizer keeps when it scales stage 1, each a positive number.
+    variable ratios
+    set given [as_dict ratios [dict get $top ratios]]
+    foreach name [dict keys $given] {
+        if {$name ni $ratios} {
+            fail ratios.$name "unknown ratio (known: $ratios)"
+        }
+    }
+    foreach name $ratios {
+        if {![dict exists $given $name]} {
+            fail ratios.$name "missing key"
+        }
+        set value [number ratios.$name [dict get $given $name]]
+        if {$value <= 0} {
+            fail ratios.$name "[fmt $value] is not positive"
+        }
+        dict set out ratios $name $value
     }
     dict set out devices [entries devices [dict get $top devices] {nfet pfet}]
     dict set out passives [entries passives [dict get $top passives] {res cap}]

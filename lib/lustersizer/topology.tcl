@@ -21,11 +21,13 @@ namespace eval ::lustersizer::topology {
         inn  "inverting input"
         outp "non-inverting output"
         outn "inverting output"
+        cmsp "CMFB sense input, joined to outp outside the cell (the loop bench alone breaks it)"
+        cmsn "CMFB sense input, joined to outn outside the cell (the loop bench alone breaks it)"
     }
     variable instances {
         xbias lstia_ota_bias   {vdd vss en enb pref nref pb2}
         xs1   lstia_ota_stage1 {vdd vss inp inn o1p o1n pcm ncm}
-        xcm   lstia_ota_cmfb   {vdd vss en enb outp outn pref nref ncm pcm o1p o1n}
+        xcm   lstia_ota_cmfb   {vdd vss en enb cmsp cmsn inp inn pref nref ncm pcm o1p o1n}
         xs2p  lstia_ota_stage2 {vdd vss o1p outp pb2 enb}
         xs2n  lstia_ota_stage2 {vdd vss o1n outn pb2 enb}
     }
@@ -86,14 +88,16 @@ namespace eval ::lustersizer::topology {
             }
         }
         lstia_ota_cmfb {
-            about "common-mode feedback on both stage-1 tails, reference divider, rail detectors"
+            about "common-mode feedback on both stage-1 tails with input common-mode feed-forward, reference ladder, rail detectors"
             ports {
                 vdd  "supply"
                 vss  "ground"
                 en   "enable, high = on"
                 enb  "enable inverted"
-                outp "output, sensed"
-                outn "output, sensed"
+                cmsp "sense input, the outp side"
+                cmsn "sense input, the outn side"
+                inp  "input, sensed for the feed-forward"
+                inn  "input, sensed for the feed-forward"
                 pref "pfet bias gate"
                 nref "nfet bias gate"
                 ncm  "nfet tail gate, out"
@@ -102,12 +106,16 @@ namespace eval ::lustersizer::topology {
                 o1n  "stage-1 output, freed by the rail detectors"
             }
             devices {
-                {r_sen_p    res  {outp vcms vss}      "output common-mode sense"}
-                {r_sen_n    res  {outn vcms vss}      "output common-mode sense"}
+                {r_sen_p    res  {cmsp vcms vss}      "output common-mode sense"}
+                {r_sen_n    res  {cmsn vcms vss}      "output common-mode sense"}
+                {c_sen_p    cap  {cmsp vcms}          "output common-mode sense at high frequency, across r_sen_p"}
+                {c_sen_n    cap  {cmsn vcms}          "output common-mode sense at high frequency, across r_sen_n"}
                 {m_cm_tail_s pfet {cmss pref vdd vdd} "CMFB pair tail, sense side"}
                 {m_cm_tail_r pfet {cmsr pref vdd vdd} "CMFB pair tail, reference side"}
                 {r_cm_deg   res  {cmss cmsr vss}      "CMFB pair degeneration (common-mode loop gain)"}
-                {m_cm_s     pfet {ncm vcms cmss vdd}  "CMFB pair, sense side"}
+                {m_cm_s     pfet {ncm vcms cmss vdd}  "CMFB pair, sense side: the output common mode"}
+                {m_cm_fp    pfet {ncm inp cmss vdd}   "CMFB pair, sense side: input common-mode feed-forward, inp (stage 1 not inverting)"}
+                {m_cm_fn    pfet {ncm inn cmss vdd}   "CMFB pair, sense side: input common-mode feed-forward, inn"}
                 {m_cm_r     pfet {ncmr vcmref cmsr vdd} "CMFB pair, reference side"}
                 {m_cm_ld_s  nfet {ncm ncm vss vss}    "nfet diode: mirror into the nfet tail"}
                 {m_cm_ld_r  nfet {ncmr ncmr vss vss}  "nfet diode of the reference side"}
@@ -115,22 +123,31 @@ namespace eval ::lustersizer::topology {
                 {m_cm_pld   pfet {pcm pcm vdd vdd}    "pfet diode: mirror into the pfet tail"}
                 {m_pd_pcm   pfet {pcm en vdd vdd}     "power-down: pfet tail gate to vdd"}
                 {m_pd_ncmr  nfet {ncmr enb vss vss}   "power-down: reference-side diode to vss"}
-                {r_dv_1     res  {vdd vcmref vss}     "common-mode reference divider, upper"}
-                {r_dv_2     res  {vcmref vss vss}     "common-mode reference divider, lower"}
-                {m_dl_t     nfet {tl nref vss vss}    "low-rail detector: replica tail"}
-                {m_dl_in    nfet {dl vcms tl vss}     "low-rail detector: replica of the nfet input"}
-                {m_dl_ld    pfet {dl pref vdd vdd}    "low-rail detector: load"}
+                {m_rf_sp    pfet {rft enb vdd vdd}    "reference ladder: supply switch, on while enabled"}
+                {r_rf_1     res  {rft vhi vss}        "reference ladder: vdd to vhi (low impedance, enabled)"}
+                {r_rf_2     res  {vhi vcmref vss}     "reference ladder: vhi to vcmref"}
+                {r_rf_3     res  {vcmref vlo vss}     "reference ladder: vcmref to vlo"}
+                {r_rf_4     res  {vlo rfb vss}        "reference ladder: vlo to ground"}
+                {m_rf_sn    nfet {rfb en vss vss}     "reference ladder: ground switch, on while enabled"}
+                {r_dv_1     res  {vdd vpark vss}      "parking divider, always on, upper"}
+                {r_dv_2     res  {vpark vss vss}      "parking divider, always on, lower"}
+                {m_dl_t     pfet {tdl pref vdd vdd}   "low-rail detector: pair tail"}
+                {m_dl_s     pfet {dl vcms tdl vdd}    "low-rail detector: sense side, takes the tail when vcms falls below vlo"}
+                {m_dl_r     pfet {vss vlo tdl vdd}    "low-rail detector: threshold side"}
+                {m_dl_ld    nfet {dl dl vss vss}      "low-rail detector: diode"}
                 {m_dl_p     nfet {o1p dl vss vss}     "low-rail detector: pulls o1p down"}
                 {m_dl_n     nfet {o1n dl vss vss}     "low-rail detector: pulls o1n down"}
-                {m_dh_t     pfet {th pref vdd vdd}    "high-rail detector: replica tail"}
-                {m_dh_in    pfet {dh vcms th vdd}     "high-rail detector: replica of the pfet input"}
-                {m_dh_ld    nfet {dh nref vss vss}    "high-rail detector: load"}
+                {m_dh_t     nfet {tdh nref vss vss}   "high-rail detector: pair tail"}
+                {m_dh_s     nfet {dh vcms tdh vss}    "high-rail detector: sense side, takes the tail when vcms rises above vhi"}
+                {m_dh_r     nfet {vdd vhi tdh vss}    "high-rail detector: threshold side"}
+                {m_dh_ld    pfet {dh dh vdd vdd}      "high-rail detector: diode"}
                 {m_dh_p     pfet {o1p dh vdd vdd}     "high-rail detector: pulls o1p up"}
                 {m_dh_n     pfet {o1n dh vdd vdd}     "high-rail detector: pulls o1n up"}
                 {m_pd_dl    nfet {dl enb vss vss}     "power-down: low detector off"}
                 {m_pd_dh    pfet {dh en vdd vdd}      "power-down: high detector off"}
-                {m_pd_park  nfet {vcms enb vcmref vss} "power-down: outputs parked at the reference through the sense resistors"}
+                {m_pd_park  nfet {vcms enb vpark vss} "power-down: outputs parked at the parking divider through the sense resistors"}
                 {m_pd_ncm   nfet {ncm enb vss vss}    "power-down: nfet tail gate to vss"}
+                {m_pd_cms   nfet {cmss enb vss vss}   "power-down: CMFB pair sources to vss (through r_cm_deg both), pair off"}
             }
         }
         lstia_ota_stage2 {

@@ -6,7 +6,7 @@
 .param vdd=1.8 ksg=1 kvv=1 kii=0
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en inp inn xop xon lstia_ota
+xdut vdd 0 en inp inn xop xon outp outn lstia_ota
 vpp xop outp dc 0 ac {kvv}
 vpn xon outn dc 0 ac {kvv*ksg}
 ipp 0 outp dc 0 ac {kii}

@@ -2,7 +2,7 @@
 .param vdd=1.8
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en inp inn outp outn lstia_ota
+xdut vdd 0 en inp inn outp outn outp outn lstia_ota
 rfp outp inn 4k
 rfn outn inp 4k
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xdut.o1p)=0.7 v(xdut.o1n)=0.7 v(xdut.xcm.vcms)=0.8 v(xdut.xcm.vcmref)=0.8

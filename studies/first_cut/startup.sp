@@ -5,7 +5,7 @@
 .param vdd=1.8 case=0 vrel=0
 vdd vdd 0 pwl(0 {case==1 ? 0 : vdd} 1u {vdd})
 ven en 0 pwl(0 {case>=2 ? vdd : 0} 1u {case>=1 ? vdd : 0} 1.001u {vdd})
-xdut vdd 0 en inp inn outp outn lstia_ota
+xdut vdd 0 en inp inn outp outn outp outn lstia_ota
 rfp outp inn 4k
 rfn outn inp 4k
 cfp outp inn 2.2p

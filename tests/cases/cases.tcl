@@ -16,7 +16,7 @@ set cases {
     missing_field       devices.m_cs.nf     {{sub {^\s*m_cs\s} {nf 10 } {}}}
     garbled_w           devices.m_cs.w      {{set m_cs w 6O}}
     garbled_res_l       passives.r_z.l      {{set r_z l 1.0.0}}
-    garbled_current     currents.stage1_ua  {{sub {^\s*stage1_ua\s} {104.0} {1O4}}}
+    garbled_current     currents.stage1_ua  {{sub {^\s*stage1_ua\s} {115.6} {11S.6}}}
     garbled_vdd         vdd                 {{top vdd 1,8}}
     garbled_entry       devices.m_cs        {{sub {^\s*m_cs\s} {count 1} {count}}}
     garbled_unclosed    devices.m_cs        {{sub {^\s*m_cs\s} {\}$} {}}}
@@ -54,7 +54,7 @@ set cases {
     mos_w_high          devices.m_cs.w      {{set m_cs w 1000.1} {set m_cs nf 64}}
     mos_w_hair_high     devices.m_cs.w      {{set m_cs w 1000.000000001} {set m_cs nf 64}}
     huge_w              devices.m_tail_n.w  {{set m_tail_n w 1e309}}
-    huge_current        currents.stage1_ua  {{sub {^\s*stage1_ua\s} {104.0} {-1e309}}}
+    huge_current        currents.stage1_ua  {{sub {^\s*stage1_ua\s} {115.6} {-1e309}}}
     finger_width_high   devices.m_cs.w      {{set m_cs w 201}}
     nfet_l_high         devices.m_cs.l      {{set m_cs l 20.01}}
     pfet_lvt_l_high     devices.m_in_p_p.l  {{set m_in_p_p l 20.01}}
@@ -70,11 +70,17 @@ set cases {
     vdd_high            vdd                 {{top vdd 2.01}}
     vcm_zero            vcm                 {{top vcm 0}}
     vcm_at_vdd          vcm                 {{top vcm 1.8}}
-    current_negative    currents.startup_ua {{sub {^\s*startup_ua\s} {0.5} {-0.1}}}
+    current_negative    currents.startup_ua {{sub {^\s*startup_ua\s} {0.6} {-0.1}}}
     layout_finger       devices.m_en_n      {{set m_en_n w 0.89}}
+    missing_ratio       ratios.cmfb_over_rf {{drop {^\s*cmfb_over_rf\s}}}
+    garbled_ratio       ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {15.7} {1S.7}}}
+    zero_ratio          ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {15.7} {0}}}
+    unknown_ratio       ratios.dm_over_cm   {{after {^\s*cmfb_over_rf\s} {    dm_over_cm 2}}}
+    layout_finger_long  devices.m_cm_fp     {{set m_cm_fp w 0.89} {set m_cm_fp l 17.9}}
 
-    inside_finger_width pass {{set m_cs w 4.2}}
+    inside_finger_width pass {{set m_cs w 4.2} {set m_cs l 18}}
     inside_layout_finger pass {{set m_en_n w 0.9}}
+    inside_layout_finger_long pass {{set m_cm_fp w 0.42} {set m_cm_fp l 18}}
     inside_nfet_l       pass {{set m_cs l 0.15}}
     inside_nfet_lvt_l   pass {{set m_in_n_p l 0.15}}
     inside_pfet_l       pass {{set m_src l 0.15}}
@@ -85,7 +91,8 @@ set cases {
     inside_cap_high     pass {{set c_z w 30} {set c_z l 30}}
     inside_vdd          pass {{top vdd 2}}
     inside_vcm          pass {{top vcm 1.79}}
-    inside_current_zero pass {{sub {^\s*startup_ua\s} {0.5} {0}}}
+    inside_ratio_small  pass {{sub {^\s*cmfb_over_rf\s} {15.7} {1e-9}}}
+    inside_current_zero pass {{sub {^\s*startup_ua\s} {0.6} {0}}}
     count_two           pass {{set m_cs count 2} {set c_z count 2}}
     inside_mos_w_high   pass {{set m_cs w 1000} {set m_cs nf 64}}
     inside_finger_high  pass {{set m_cs w 200}}

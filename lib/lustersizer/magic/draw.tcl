@@ -358,10 +358,27 @@ proc ::ls::route_channel {ybot ytop nets} {
         dict set track $net [expr {$ybot + $k * $pitch}]
         incr k
     }
-    set span {}
+    # Two stubs of different nets on one layer must not overlap: a P-row stub runs down
+    # to its track and an N-row stub up to its own, and at one x they would short.
+    set runs {}
     foreach s $stubs {
         lassign $s net x y0 layer
         if {![dict exists $track $net]} { error "net $net has a stub but no track" }
+        set yt [dict get $track $net]
+        lappend runs [list $net $x [expr {min($y0, $yt)}] [expr {max($y0, $yt)}] $layer]
+    }
+    foreach a $runs {
+        lassign $a na xa ya1 ya2 la
+        foreach b $runs {
+            lassign $b nb xb yb1 yb2 lb
+            if {$na ne $nb && $la eq $lb && abs($xa - $xb) < 0.8 && $ya1 < $yb2 + 0.3 && $yb1 < $ya2 + 0.3} {
+                error "stubs of $na and $nb on $la collide at x = $xa and $xb"
+            }
+        }
+    }
+    set span {}
+    foreach s $stubs {
+        lassign $s net x y0 layer
         set yt [dict get $track $net]
         if {$layer eq "metal2"} {
             wire metal2 0.3 $x $y0 $x $yt

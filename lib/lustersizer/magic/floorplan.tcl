@@ -130,7 +130,8 @@ proc ::ls::main {} {
 
     # Ports, labelled on metal in the top cell.
     set k 1
-    foreach {p use} {vdd power vss ground en signal inp signal inn signal outp signal outn signal} {
+    foreach p $::ls::ports {
+        set use [expr {$p eq "vdd" ? "power" : $p eq "vss" ? "ground" : "signal"}]
         if {$p eq "vdd"} {
             pin $p metal2 [expr {$xl}] [expr {$yvdd - 0.9}] [expr {$xl + 2.0}] [expr {$yvdd + 0.9}] $k $use
         } elseif {$p eq "vss"} {

@@ -3,9 +3,25 @@
 lustersizer is a sizing tool in Tcl. It turns a specification into the laid-out,
 extracted and signed-off baseband transimpedance amplifier `lstia` on SKY130 at 1.8 V:
 it writes the netlists, the ngspice benches and the Magic layout scripts, and hands the
-block to the sign-off tool `signoff`. This is the first cut: the OTA `lstia_ota`,
-emitted from the sizing file `specs/lstia_ota.sizing`. The spec file and the sizer come
-later; everything not built yet stands in `signoff/pending`.
+block to the sign-off tool `signoff`. So far: the OTA `lstia_ota` (the first cut, mended
+for the common mode after extraction), emitted from the sizing file
+`specs/lstia_ota.sizing`. The spec file and the sizer come later; everything not built yet
+stands in `signoff/pending`.
+
+## Benches
+
+Emitted from the sizing into `build/views/benches/` (committed copies in `benches/`);
+`signoff run` runs each at the seven locked corners on the extracted layout. Until
+`lstia_fb` is drawn, the TIA's Rf (4 kOhm), Cf (2.2 pF), Cs (5 pF) and CL (1 pF) are bench
+elements.
+
+| bench | prints | rows |
+|---|---|---|
+| op | supply current on and off, output common mode `vocm_v` | idd, ipd |
+| ac_ol | open-loop differential gain, unity-gain frequency | gain_ol |
+| loop | phase margin and crossover of the differential loop and of the whole common-mode loop (Middlebrook's double injection at both OTA outputs; 0 and an echo line for no crossover, two, or positive feedback at 1 kHz) | pm_dm, pm_cm |
+| cm | signed common-mode gain of stage 1 `a1cm_vv`; the loop through Rf and the CMFB loop at 10 Hz, and their ratio | stage1_cm_gain (stretch) |
+| noise | input-referred spot noise at 5 MHz | noise |
 
 ## Set-up
 

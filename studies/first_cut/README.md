@@ -44,3 +44,7 @@ coefficient lets ngspice settle on operating points far outside the supply other
 
 The common-mode loop through Rf never reaches 0 dB, so it has no crossover and no phase
 margin to print; the bench loop, not built yet, must say how it reports that row.
+
+Since the common-mode repairs the decks join the cell's sense ports cmsp and cmsn to the
+outputs (loop.sp: to the network side of its probes); the figures above are those of the
+first cut's netlist (commit d8430cb) and were not run again on the mended circuit.
