@@ -98,9 +98,10 @@ proc ::lustersizer::emit_benches::op {title sizing} {
     return "[join $out \n]\n"
 }
 
-proc ::lustersizer::emit_benches::ac_ol {title sizing} {
-    set out [list $title {*}[common $sizing]]
-    lappend out \
+# The specification's load on the outputs, and the DC loop from each output to the
+# opposite input, closed through large inductors and open for AC (ac_ol, cm, noise).
+proc ::lustersizer::emit_benches::open_loop {} {
+    return [list \
         "* the specification's load: 4 kOhm from each output to the output common mode, 1 pF to ground" \
         "rlp outp ocm 4k" \
         "rln outn ocm 4k" \
@@ -108,7 +109,13 @@ proc ::lustersizer::emit_benches::ac_ol {title sizing} {
         "cln outn 0 1p" \
         "* DC loop closed through large inductors, open for AC" \
         "lfp outp inn 1e6" \
-        "lfn outn inp 1e6" \
+        "lfn outn inp 1e6"]
+}
+
+proc ::lustersizer::emit_benches::ac_ol {title sizing} {
+    set out [list $title {*}[common $sizing]]
+    lappend out \
+        {*}[open_loop] \
         "* differential drive through large capacitors" \
         "cip sp inp 1" \
         "cin sn inn 1" \
@@ -253,14 +260,8 @@ proc ::lustersizer::emit_benches::loop {title sizing} {
 proc ::lustersizer::emit_benches::cm {title sizing} {
     set out [list $title {*}[common $sizing {outp outn} {snp snn}]]
     lappend out \
-        "* the specification's load, as in ac_ol" \
-        "rlp outp ocm 4k" \
-        "rln outn ocm 4k" \
-        "clp outp 0 1p" \
-        "cln outn 0 1p" \
-        "* DC: the outputs feed the opposite inputs and the sense ports through large inductors" \
-        "lfp outp inn 1e6" \
-        "lfn outn inp 1e6" \
+        {*}[open_loop] \
+        "* and the sense ports fed from the outputs through large inductors" \
         "lsp outp snp 1e6" \
         "lsn outn snn 1e6" \
         "* AC: the inputs and the sense ports each driven or held through large capacitors; the" \
@@ -300,14 +301,7 @@ proc ::lustersizer::emit_benches::cm {title sizing} {
 proc ::lustersizer::emit_benches::noise {title sizing} {
     set out [list $title {*}[common $sizing]]
     lappend out \
-        "* the specification's load: 4 kOhm from each output to the output common mode, 1 pF to ground" \
-        "rlp outp ocm 4k" \
-        "rln outn ocm 4k" \
-        "clp outp 0 1p" \
-        "cln outn 0 1p" \
-        "* DC loop closed through large inductors, open for AC" \
-        "lfp outp inn 1e6" \
-        "lfn outn inp 1e6" \
+        {*}[open_loop] \
         "* vin across the differential input, half on each side through large capacitors" \
         "vin vx 0 dc 0 ac 1" \
         "esp sp 0 vx 0 0.5" \
