@@ -556,8 +556,17 @@ what was measured while mending it, and what is known to be weak.
        once on the extracted netlist (closing note of the common-mode work).
    * - Rail detectors against vlo and vhi
      - With vlo at 0.4 V the schematic op at ff_m40 settled at outputs of 0.41 V with
-       the nfet pair starved; with 0.55 V every corner settles near 0.8 V. A second DC
-       state is not ruled out: the one-DC-state work comes with the start-up benches.
+       the nfet pair starved; with 0.55 V every op settles near 0.8 V. But a scratch
+       transient on the extracted netlist (VDD ramp, then three EN cycles) powers up
+       and re-enables to a second state near ground at fs_125 and ff_125 (vocm 13 and
+       35 mV, stage-1 outputs 1.72 and 1.0 V): the operating points the benches
+       linearise at exist, but at 125 C a power-up does not reach them. High severity;
+       the one-DC-state work of the start-up benches must remove it (signoff/pending,
+       lstia:spec:startup).
+   * - The loop bench's sign check at 1 kHz
+     - With parasitics "rc" the common-mode loop has two poles below 1 kHz and a phase
+       of -173 deg there, so bench loop prints pm_cm 0 at tt_27 and fs_125 (a scratch
+       run; CI extracts "c"): lustersizer:run:rc_pm_cm.
    * - Power-down of the CMFB pair's sources
      - Without it, the op at EN low settled on a solution with a node at -10.8 kV
        (ff_125, extracted), which the range check did not watch; the node is now
