@@ -3,7 +3,7 @@
 Study decks, not sign-off benches; configuration `studies/common_mode/study.toml` (includes
 signoff/lstia.toml, adds the benches loop_hand and noise_hand). All figures below: corner tt_27,
 one ngspice thread, tree of the commit that adds this folder (the mended circuit; its views)
-(build/views as built from it), taken in one session.
+(build/views as built from it).
 
 | deck | what it prints |
 |---|---|
