@@ -467,12 +467,15 @@ set ::ls::devices {
     m_dl_ld {sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl xcm_dl vss vss}}
     m_dl_p {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1p xcm_dl vss vss}}
     m_dl_n {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n xcm_dl vss vss}}
+    m_dl_c {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_ncmr xcm_dl vss vss}}
+    m_dl_b {sky130_fd_pr__nfet_01v8 {w 1 l 6 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl nref vss vss}}
     m_dh_t {sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_tdh nref vss vss}}
     m_dh_s {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dh xcm_vcms xcm_tdh vss}}
     m_dh_r {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {vdd xcm_vhi xcm_tdh vss}}
     m_dh_ld {sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh xcm_dh vdd vdd}}
     m_dh_p {sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1p xcm_dh vdd vdd}}
     m_dh_n {sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1n xcm_dh vdd vdd}}
+    m_dh_b {sky130_fd_pr__pfet_01v8 {w 1 l 1.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh pref vdd vdd}}
     m_pd_dl {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl enb vss vss}}
     m_pd_dh {sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh en vdd vdd}}
     m_pd_park {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_vcms enb xcm_vpark vss}}
@@ -489,8 +492,8 @@ set ::ls::devices {
     xs2n_c_z {sky130_fd_pr__cap_mim_m3_1 {w 26 l 26} cap {xs2n_z outn}}
     xs2n_m_pd_o1 {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n enb vss vss}}
 }
-set ::ls::prow {left {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p} core {m_in_p_p m_tail_p m_in_p_n} right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_s m_dl_r m_dh_ld m_cm_pld m_pd_pcm m_pd_dh m_rf_sp}}
-set ::ls::nrow {left {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1} core {m_in_n_p m_tail_n m_in_n_n} right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_s m_dh_r m_dl_ld m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2}}
+set ::ls::prow {left {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p} core {m_in_p_p m_tail_p m_in_p_n} right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_s m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp}}
+set ::ls::nrow {left {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1} core {m_in_n_p m_tail_n m_in_n_n} right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_s m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2}}
 # ports of the top cell, in the netlist's order, each labelled on metal
 set ::ls::ports {vdd vss en inp inn outp outn cmsp cmsn}
 

@@ -1,6 +1,7 @@
-# benches.test -- the control-script measures of the benches, fed made-up loop gains with
-# a known answer: ideal controlled sources in a test deck (never in a signed-off block),
-# the lines of ::lustersizer::emit_benches::crossover below them, ngspice to run them.
+# benches.test -- the control-script measures of the benches, fed made-up inputs with a
+# known answer: loop gains from ideal controlled sources for the crossover lines, and
+# piecewise-linear waveforms for the start-up lines (settle, cycles); ideal elements in
+# test decks only, never in a signed-off block; ngspice runs them.
 source [file join [file dirname [info script]] common.tcl]
 
 # Runs a made-up loop gain v(t) = gain * num / den through the crossover lines; returns
@@ -10,6 +11,26 @@ proc crossover_run {name stages} {
     set deck [list "* made-up loop gain: $name" "vin a 0 dc 0 ac 1" {*}$stages \
         ".control" "ac dec 40 1e3 1e10" "let tl = v(t)" \
         {*}[::lustersizer::emit_benches::crossover tl pm_deg fu_mhz sign_1k] ".endc" ".end"]
+    set tool [auto_execok ngspice]
+    if {$tool eq ""} { error "ngspice is not on PATH" }
+    set f [open [file join $dir deck.sp] w]
+    puts $f [join $deck \n]
+    close $f
+    set here [pwd]
+    cd $dir
+    set status [catch {exec {*}$tool -b deck.sp >& deck.log << ""}]
+    cd $here
+    set log [slurp [file join $dir deck.log]]
+    if {$status || [regexp -nocase -line {^\s*error} $log]} {
+        error "ngspice failed on $name: see [file join $dir deck.log]"
+    }
+    return $log
+}
+
+# Runs DECK (a list of lines) through ngspice in a scratch folder NAME; returns the log, or
+# an error when ngspice exits non-zero or prints an error line.
+proc deck_run {name deck} {
+    set dir [scratch $name]
     set tool [auto_execok ngspice]
     if {$tool eq ""} { error "ngspice is not on PATH" }
     set f [open [file join $dir deck.sp] w]
@@ -82,5 +103,98 @@ test crossover-margin-order {margins of 60 and 30 deg come out unequal, each its
     set b [printed_value [crossover_run gain10k [two_pole 10000]] pm_deg]
     list [expr {$a > $b}] [format %.0f [lindex [two_pole_answer 10000] 0]]
 } -result {1 18}
+
+# The start-up lines on made-up waveforms: the common mode on node cm (PWL), the
+# differential output on node dm, against 0.8 V and 0 V; a 10 ns step, so each figure must
+# lie within 0.01 us of the answer worked out from the waveform's corners. T0 and T1: the
+# window, us. PRE: control lines before the transient.
+proc settle_run {name cm dm t0 t1 {pre {}}} {
+    set deck [list "* made-up start-up: $name" "vcm cm 0 pwl($cm)" "rcm cm 0 1k" "vdm dm 0 pwl($dm)" \
+        "rdm dm 0 1k" ".control" {*}$pre "tran 10n 5u 0 10n" \
+        {*}[::lustersizer::emit_benches::settle v(cm) v(dm) 0.8 0 ${t0}e-6 ${t1}e-6 st_us] \
+        "print st_us" ".endc" ".end"]
+    format %.4f [printed_value [deck_run st-$name $deck] st_us]
+}
+
+# Within one 10 ns step of the answer.
+proc near {value answer} {
+    expr {abs($value - $answer) <= 0.01}
+}
+
+test settle-cm-last {the common mode settles last: it enters 1 % (0.808 V) at 1.92 us} -body {
+    set v [settle_run cm_last "0 0.9 1u 0.9 2u 0.8 5u 0.8" "0 0.01 1u 0.01 1.5u 0 5u 0" 0 5]
+    list [near $v 1.92] $v
+} -match glob -result {1 *}
+
+test settle-dm-last {the differential output settles last: it enters 1 mV at 1.9 us} -body {
+    set v [settle_run dm_last "0 0.9 1u 0.9 1.5u 0.8 5u 0.8" "0 0.01 1u 0.01 2u 0 5u 0" 0 5]
+    list [near $v 1.9] $v
+} -match glob -result {1 *}
+
+test settle-leaves {in band at 0.92 us, out again at 2.016 us, back at 2.92 us: the last entry counts} -body {
+    set v [settle_run leaves "0 0.9 1u 0.8 2u 0.8 2.1u 0.85 2.5u 0.85 3u 0.8 5u 0.8" "0 0 5u 0" 0 5]
+    list [near $v 2.92] $v
+} -match glob -result {1 *}
+
+test settle-from-window {timed from the window's start: the common mode enters 1 % at 1.92 us, the window opens at 1 us} -body {
+    set v [settle_run from_window "0 0.9 1u 0.9 2u 0.8 5u 0.8" "0 0 5u 0" 1 5]
+    list [near $v 0.92] $v
+} -match glob -result {1 *}
+
+test settle-never {never in band: the window's length, 3 us} -body {
+    settle_run never "0 0.9 5u 0.9" "0 0 5u 0" 1 4
+} -result 3.0000
+
+test settle-end-cm-past {ends 1.1 % off (0.8088 V): the window's length} -body {
+    settle_run cm_past "0 0.9 1u 0.8088 5u 0.8088" "0 0 5u 0" 0.5 4.5
+} -result 4.0000
+
+test settle-end-cm-inside {ends 0.9 % off (0.8072 V): it enters 1 % at 0.991 us} -body {
+    set v [settle_run cm_inside "0 0.9 1u 0.8072 5u 0.8072" "0 0 5u 0" 0 4.5]
+    list [near $v [expr {(0.9 - 0.808) / (0.9 - 0.8072)}]] $v
+} -match glob -result {1 *}
+
+test settle-end-dm-past {the differential output ends 1.1 mV off: the window's length} -body {
+    settle_run dm_past "0 0.8 5u 0.8" "0 0.01 1u 0.0011 5u 0.0011" 0.5 4.5
+} -result 4.0000
+
+test settle-end-dm-inside {the differential output ends 0.9 mV off: it enters 1 mV at 0.989 us} -body {
+    set v [settle_run dm_inside "0 0.8 5u 0.8" "0 0.01 1u 0.0009 5u 0.0009" 0 4.5]
+    list [near $v [expr {(0.01 - 0.001) / (0.01 - 0.0009)}]] $v
+} -match glob -result {1 *}
+
+test settle-in-band {in band throughout: 0} -body {
+    settle_run in_band "0 0.801 5u 0.801" "0 0 5u 0" 0 4
+} -result 0.0000
+
+test settle-stopped {a run stopped after 50 points, short of the window's end: the window's length} -body {
+    settle_run stopped "0 0.9 1u 0.9 2u 0.8 5u 0.8" "0 0 5u 0" 0 4 {"stop after 50"}
+} -result 4.0000
+
+test settle-missing-vector {a waveform that is not there fails the run} -body {
+    deck_run st-missing [list "* made-up start-up: missing" "vcm cm 0 pwl(0 0.8 5u 0.8)" "rcm cm 0 1k" \
+        ".control" "tran 10n 5u 0 10n" \
+        {*}[::lustersizer::emit_benches::settle v(cm) v(nowhere) 0.8 0 0 4e-6 st_us] "print st_us" ".endc" ".end"]
+} -returnCodes error -match glob -result {ngspice failed on st-missing*}
+
+# Two cycles of 2 us, each on for its last 1 us (windows 1-2 us and 3-4 us): the common
+# mode enters 1 % 0.3 us and 0.6 us into them, or 0.6 us and 0.3 us.
+proc cycles_run {name cm} {
+    set deck [list "* made-up burst: $name" "vcm cm 0 pwl($cm)" "rcm cm 0 1k" "vdm dm 0 0" "rdm dm 0 1k" \
+        ".control" "tran 10n 4u 0 10n" \
+        {*}[::lustersizer::emit_benches::cycles 2 2 1 v(cm) v(dm) 0.8 0] \
+        "print startup_us worst_cycle first_cycle_us" ".endc" ".end"]
+    set log [deck_run cy-$name $deck]
+    lmap n {startup_us worst_cycle first_cycle_us} { format %.2f [printed_value $log $n] }
+}
+
+# A ramp of 0.1 V a us from 0.9 V enters 1 % (0.808 V) 0.92 us after it starts.
+test cycles-second-worse {the second cycle settles later: worst 0.6 us, cycle 2} -body {
+    cycles_run second "0 0.9 0.38u 0.9 1.38u 0.8 2.2u 0.8 2.3u 0.9 2.68u 0.9 3.68u 0.8 4u 0.8"
+} -result {0.60 2.00 0.30}
+
+test cycles-first-worse {the first cycle settles later: worst 0.6 us, cycle 1} -body {
+    cycles_run first "0 0.9 0.68u 0.9 1.68u 0.8 2.2u 0.8 2.3u 0.9 2.38u 0.9 3.38u 0.8 4u 0.8"
+} -result {0.60 1.00 0.60}
 
 cleanupTests

@@ -12,7 +12,9 @@ proc ::lustersizer::emit_benches::views {sizing sizingpath} {
         benches/ac_ol.sp [ac_ol "* ac_ol: open-loop differential gain and unity-gain frequency; $from" $sizing] \
         benches/loop.sp  [loop "* loop: differential and common-mode loop gain of the TIA; $from" $sizing] \
         benches/cm.sp    [cm "* cm: signed common-mode gain of stage 1 and the two common-mode loops; $from" $sizing] \
-        benches/noise.sp [noise "* noise: input-referred spot noise at 5 MHz; $from" $sizing]]
+        benches/noise.sp [noise "* noise: input-referred spot noise at 5 MHz; $from" $sizing] \
+        benches/startup.sp [startup "* startup: start-up from an EN edge, a VDD ramp and releases from the rails; $from" $sizing] \
+        benches/burst.sp [burst "* burst: start-up in each of 20 EN cycles, 5 us on and 5 us off; $from" $sizing]]
 }
 
 # The TIA's network, as bench elements until lstia_fb is drawn (its pending row says so):
@@ -35,19 +37,23 @@ proc ::lustersizer::emit_benches::common {sizing {outs {outp outn}} {sense {outp
 }
 
 # One instance INST of the cell on NETS (inp inn outp outn cmsp cmsn, in the cell's port
-# order after vdd vss en), and the .nodeset lines that start it near its running state.
-proc ::lustersizer::emit_benches::dut {sizing inst nets} {
+# order after vdd vss en), supplied from VDD and enabled by EN, and, unless START is 0, the
+# .nodeset lines that start it near its running state.
+proc ::lustersizer::emit_benches::dut {sizing inst nets {vdd vdd} {en en} {start 1}} {
     variable o1_start
     set top $::lustersizer::topology::top
     set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
     set pref [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] - 1.15}]]]
-    return [list \
-        "$inst vdd 0 en $nets $top" \
-        "* start from the output common mode of the sizing, the stage-1 outputs near the stage-2 gates" \
-        ".nodeset [join [lmap n [lsort -unique $nets] {string cat "v($n)=$vcm"}]] v($inst.o1p)=$o1_start v($inst.o1n)=$o1_start" \
-        ".nodeset v($inst.xcm.vcms)=$vcm v($inst.xcm.vcmref)=$vcm v($inst.xcm.vpark)=$vcm" \
-        "* the reference at its running state, away from the zero-current one" \
-        ".nodeset v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1"]
+    set out [list "$inst $vdd 0 $en $nets $top"]
+    if {$start} {
+        lappend out \
+            "* start from the output common mode of the sizing, the stage-1 outputs near the stage-2 gates" \
+            ".nodeset [join [lmap n [lsort -unique $nets] {string cat "v($n)=$vcm"}]] v($inst.o1p)=$o1_start v($inst.o1n)=$o1_start" \
+            ".nodeset v($inst.xcm.vcms)=$vcm v($inst.xcm.vcmref)=$vcm v($inst.xcm.vpark)=$vcm" \
+            "* the reference at its running state, away from the zero-current one" \
+            ".nodeset v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1"
+    }
+    return $out
 }
 
 # The poly resistors' voltage coefficient lets ngspice settle on operating points far
@@ -60,11 +66,15 @@ variable ::lustersizer::emit_benches::watched {
     xdut.enb xdut.xcm.vcms xdut.xcm.vcmref xdut.xcm.vpark xdut.xbias.nrs xdut.xs1.tp xdut.xs1.tn
     xdut.xcm.cmss xdut.xcm.cmsr xdut.xcm.ncmr xdut.xcm.vhi xdut.xcm.vlo xdut.xcm.dl xdut.xcm.dh
 }
-proc ::lustersizer::emit_benches::range_check {sizing} {
+# The watched nodes of the copy INST whose port nets end in SUF.
+proc ::lustersizer::emit_benches::range_check {sizing {inst xdut} {suf ""}} {
     variable watched
     set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + 0.1}]]]
+    set nodes [lmap n $watched {
+        expr {[string match xdut.* $n] ? "$inst[string range $n 4 end]" : "$n$suf"}
+    }]
     return [list \
-        "foreach node [join $watched]" \
+        "foreach node [join $nodes]" \
         "if v(\$node) > $hi" \
         "echo \"Error: operating point: node \$node lies above $hi V\"" \
         "end" \
@@ -74,25 +84,125 @@ proc ::lustersizer::emit_benches::range_check {sizing} {
         "end"]
 }
 
+# The same nodes over a transient: a node more than a junction's forward drop (0.5 V)
+# outside the rails is a solution no circuit reaches, and its echo line voids the run.
+proc ::lustersizer::emit_benches::tran_range_check {sizing {inst xdut} {suf ""}} {
+    variable watched
+    set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + 0.5}]]]
+    set nodes [lmap n $watched {
+        expr {[string match xdut.* $n] ? "$inst[string range $n 4 end]" : "$n$suf"}
+    }]
+    return [list \
+        "foreach node [join $nodes]" \
+        "if vecmax(v(\$node)) > $hi" \
+        "echo \"Error: transient: node \$node rises above $hi V\"" \
+        "end" \
+        "if vecmin(v(\$node)) < -0.5" \
+        "echo \"Error: transient: node \$node falls below -0.5 V\"" \
+        "end" \
+        "end"]
+}
+
+# Control lines that every bench runs before its first operating point: ngspice's gmin at
+# 1e-10 S (its default is 1e-12), a conductance across each junction. At ff -40 C the
+# extracted cell's operating point otherwise left Newton's method and gmin stepping without
+# a solution in some decks, and ngspice's transient fallback then ran on (more than 5
+# CPU-minutes in bench cm, whose DC loop runs through 1 MH) or ended off the operating
+# point (vocm 0.42 V in bench burst). 100 pS draws under 0.2 nA a junction; bench op
+# measures ipd at the default.
+proc ::lustersizer::emit_benches::solver {} {
+    return [list \
+        "* gmin of 1e-10 S for the operating points (lib/lustersizer/emit_benches.tcl, solver)" \
+        "option gmin=1e-10"]
+}
+
+# The one-DC-state check of bench op: starting points with the outputs (and the inputs,
+# through Rf, and the sensed common mode) and the stage-1 outputs at the rails, LO or HI.
+variable ::lustersizer::emit_benches::dc_starts {
+    out_lo_o1_hi {out lo o1 hi}
+    out_hi_o1_lo {out hi o1 lo}
+    out_lo_o1_lo {out lo o1 lo}
+    out_hi_o1_hi {out hi o1 hi}
+}
+
+# .nodeset lines that start the copy INST, its port nets ending in SUF, with the outputs
+# (and the inputs and the sensed common mode) at OUT and the stage-1 outputs at O1 (volts
+# or {parameter}), the bias and reference nodes at their running values.
+proc ::lustersizer::emit_benches::start_nodesets {sizing inst suf out o1} {
+    set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
+    set pref [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] - 1.15}]]]
+    set ports [lmap n {inp inn outp outn} {string cat $n $suf}]
+    return [list \
+        ".nodeset [join [lmap n $ports {string cat "v($n)=$out"}]] v($inst.o1p)=$o1 v($inst.o1n)=$o1 v($inst.xcm.vcms)=$out" \
+        ".nodeset v($inst.xcm.vcmref)=$vcm v($inst.xcm.vpark)=$vcm v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1"]
+}
+
+# Bench op: supply current on and off, the output common mode, and the one-DC-state check.
+# The start points are parameters of the .nodeset lines: alterparam and reset (which keeps
+# the deck, its models and cells, and re-reads the start points) give each start of
+# dc_starts its own operating point, which must draw the supply current of the first.
+# dc_spread_pct is the largest minus the least of those currents, in % of idd_ma.
 proc ::lustersizer::emit_benches::op {title sizing} {
-    set out [list $title {*}[common $sizing]]
-    lappend out \
+    variable dc_starts
+    variable o1_start
+    set supply [::lustersizer::sizing::fmt [dict get $sizing vdd]]
+    set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
+    set out [list $title \
+        ".param vdd=$supply" \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        {*}[dut $sizing xdut {inp inn outp outn outp outn} vdd en 0] \
+        "* start from the output common mode of the sizing, the stage-1 outputs near the stage-2" \
+        "* gates; the one-DC-state check moves these start points to the rails" \
+        ".param out_start=$vcm o1_start=$o1_start" \
+        {*}[start_nodesets $sizing xdut "" "{out_start}" "{o1_start}"] \
         "* the TIA's feedback resistors, each output back to the opposite input" \
         "rfp outp inn 4k" \
         "rfn outn inp 4k" \
         ".control" \
+        {*}[solver] \
         "op" \
         {*}[range_check $sizing] \
         "let idd_ma = -i(vdd)*1e3" \
         "print idd_ma" \
-        "* the output common mode, against the sizing's [::lustersizer::sizing::fmt [dict get $sizing vcm]] V" \
+        "* the output common mode, against the sizing's $vcm V" \
         "let vocm_v = (v(outp) + v(outn))/2" \
         "print vocm_v" \
+        "set p_on = \$curplot" \
+        "* ipd at ngspice's default gmin, whose leakage would show in a current of tens of nA" \
+        "option gmin=1e-12" \
         "alter ven dc 0" \
         "op" \
         {*}[range_check $sizing] \
         "let ipd_na = -i(vdd)*1e9" \
-        "print ipd_na" \
+        "print ipd_na"]
+    dict for {name s} $dc_starts {
+        set v [dict map {k x} $s { expr {$x eq "lo" ? 0 : $supply} }]
+        lappend out \
+            "* start $name: outputs at [dict get $v out] V, stage-1 outputs at [dict get $v o1] V, EN high" \
+            "alterparam out_start=[dict get $v out]" \
+            "alterparam o1_start=[dict get $v o1]" \
+            "reset" \
+            {*}[solver] \
+            "op" \
+            {*}[range_check $sizing] \
+            "let idd_${name}_ma = -i(vdd)*1e3" \
+            "print idd_${name}_ma" \
+            "set p_$name = \$curplot"
+    }
+    lappend out \
+        "* the largest and the least supply current, max(a, b) = (a + b + |a - b|)/2" \
+        "let dc_hi = {\$p_on}.idd_ma" \
+        "let dc_lo = {\$p_on}.idd_ma"
+    dict for {name s} $dc_starts {
+        set x "{\$p_$name}.idd_${name}_ma"
+        lappend out \
+            "let dc_hi = (dc_hi + $x + abs(dc_hi - $x))/2" \
+            "let dc_lo = (dc_lo + $x - abs(dc_lo - $x))/2"
+    }
+    lappend out \
+        "let dc_spread_pct = 100*(dc_hi - dc_lo)/{\$p_on}.idd_ma" \
+        "print dc_spread_pct" \
         ".endc" \
         ".end"
     return "[join $out \n]\n"
@@ -122,6 +232,7 @@ proc ::lustersizer::emit_benches::ac_ol {title sizing} {
         "vsp sp 0 dc 0 ac 0.5" \
         "vsn sn 0 dc 0 ac -0.5" \
         ".control" \
+        {*}[solver] \
         "op" \
         {*}[range_check $sizing] \
         "ac dec 20 1 1e11" \
@@ -215,6 +326,7 @@ proc ::lustersizer::emit_benches::loop {title sizing} {
         "ipn 0 outn dc 0 ac 0" \
         {*}[network] \
         ".control" \
+        {*}[solver] \
         "op" \
         {*}[range_check $sizing]
     foreach {mode s} {dm -1 cm 1} {
@@ -273,6 +385,7 @@ proc ::lustersizer::emit_benches::cm {title sizing} {
         "csn vsc snn 1" \
         "vsc vsc 0 dc 0 ac 0" \
         ".control" \
+        {*}[solver] \
         "op" \
         {*}[range_check $sizing] \
         "* inputs driven, sense ports held" \
@@ -309,6 +422,7 @@ proc ::lustersizer::emit_benches::noise {title sizing} {
         "cip sp inp 1" \
         "cin sn inn 1" \
         ".control" \
+        {*}[solver] \
         "op" \
         {*}[range_check $sizing] \
         "noise v(outp,outn) vin lin 1 5e6 5e6" \
@@ -318,5 +432,233 @@ proc ::lustersizer::emit_benches::noise {title sizing} {
         "print vn_nv" \
         ".endc" \
         ".end"
+    return "[join $out \n]\n"
+}
+
+# Control lines that time a start-up in the current transient plot: OUT, in us, is the last
+# time in the window T0..T1 at which the common mode CM lies outside 1 % of REFCM or the
+# differential output DM outside 1 mV of REFDM, measured from T0 and interpolated between
+# the last point outside the band and the next one. A window in band throughout gives 0.
+# Where the band does not hold at the window's last point, or the run stopped before T1,
+# OUT is the window's length, which fails a 2 us row with a number, and an echo line says
+# so. CM, DM, REFCM, REFDM, T0 and T1 are vector expressions (the references from the
+# operating point, never from the transient). Every helper vector starts with st_.
+proc ::lustersizer::emit_benches::settle {cm dm refcm refdm t0 t1 out {label ""}} {
+    if {$label eq ""} { set label $out }
+    return [list \
+        "let st_t = time" \
+        "let st_n = length(st_t)" \
+        "let st_t0 = $t0" \
+        "let st_t1 = $t1" \
+        "let st_ecm = abs($cm - ($refcm))/(0.01*abs($refcm))" \
+        "let st_edm = abs($dm - ($refdm))/1e-3" \
+        "let st_e = st_ecm*(st_ecm ge st_edm) + st_edm*(st_ecm lt st_edm) - 1" \
+        "let st_i = vector(st_n)" \
+        "let st_in = (st_t ge st_t0)*(st_t le st_t1)" \
+        "let st_k = vecmax((st_e gt 0)*st_in*(st_i + 1)) - 1" \
+        "let st_kl = vecmax(st_in*(st_i + 1)) - 1" \
+        "let $out = (st_t1 - st_t0)*1e6" \
+        "if st_kl lt 0" \
+        "echo \"$label: no point of the run lies in the window; the figure is its length\"" \
+        "else" \
+        "if st_t\[st_n - 1\] lt st_t1 - 1e-12" \
+        "echo \"$label: the run stopped before the window's end; the figure is its length\"" \
+        "else" \
+        "if st_k ge st_kl" \
+        "echo \"$label: out of band at the window's end; the figure is its length\"" \
+        "else" \
+        "let $out = 0" \
+        "if st_k ge 0" \
+        "let st_a = st_e\[st_k\]" \
+        "let st_b = st_e\[st_k + 1\]" \
+        "let $out = (st_t\[st_k\] + st_a/(st_a - st_b)*(st_t\[st_k + 1\] - st_t\[st_k\]) - st_t0)*1e6" \
+        "end" \
+        "end" \
+        "end" \
+        "end"]
+}
+
+# The start-ups of bench startup, each a copy of the cell in the TIA with its own port nets
+# (suffix), its supply and enable nets, and its event time in us.
+# HOLD: the released nodes (out: outp and outn; o1: the stage-1 outputs) and the rail they
+# are held at by .ic; the copy's other nodes start from the state that hold implies, the
+# stage-1 outputs at the rail opposite the outputs (stage 2 inverts).
+variable ::lustersizer::emit_benches::starts {
+    startup {suf _e  vdd vdd   en en_e  at 1 hold {}       about "EN edge, VDD present"}
+    ramp    {suf _r  vdd vdd_r en vdd_r at 1 hold {}       about "VDD ramp of 1 us with EN tied high, timed from VDD at its final value"}
+    out_lo  {suf _ol vdd vdd_h en vdd_h at 0 hold {out lo} about "the outputs released from 0 V"}
+    out_hi  {suf _oh vdd vdd_h en vdd_h at 0 hold {out hi} about "the outputs released from the supply"}
+    o1_lo   {suf _sl vdd vdd_h en vdd_h at 0 hold {o1 lo}  about "the stage-1 outputs released from 0 V"}
+    o1_hi   {suf _sh vdd vdd_h en vdd_h at 0 hold {o1 hi}  about "the stage-1 outputs released from the supply"}
+}
+# Start-up windows, us; transient limits by count: points at most, and the largest step, ns.
+variable ::lustersizer::emit_benches::startup_run {window 4 points 4000 tmax 50 trtol 1}
+
+# Bench startup: six copies of lstia_ota in the TIA, one deck, one transient. The enabled
+# values come from the operating point that the deck runs first (every source at its DC
+# value: EN and VDD high, no .ic); the transient starts from EN low, VDD at 0, or the
+# released nodes held by .ic, which ngspice applies without uic (held during the initial
+# operating point, then let go at t = 0).
+proc ::lustersizer::emit_benches::startup {title sizing} {
+    variable starts
+    variable startup_run
+    dict with startup_run {}
+    set supply [::lustersizer::sizing::fmt [dict get $sizing vdd]]
+    set out [list $title \
+        ".param vdd=$supply" \
+        "* The operating point powers the EN copy alone (every source at its DC value), and only it" \
+        "* has .nodeset lines: several copies solved at once, or unpowered copies with start points," \
+        "* left Newton's method and gmin stepping without a solution at ff -40 C." \
+        "* The sources hold the operating point's state until the control block sets their" \
+        "* waveforms for the transient: ngspice's transient fallback for an operating point that" \
+        "* Newton's method and gmin stepping miss would follow the waveforms, not the DC values." \
+        "vdd vdd 0 {vdd}" \
+        "* EN of the EN copy: high for the operating point; low, then an edge at 1 us, 1 ns long" \
+        "ven_e en_e 0 dc {vdd} pwl(0 {vdd} 1 {vdd})" \
+        "* VDD and EN of the ramp copy: 0 for the operating point; a ramp over 1 us" \
+        "vdd_r vdd_r 0 dc 0 pwl(0 0 1 0)" \
+        "* the supply of the released copies: 0 for the operating point; on from t = 0" \
+        "vdd_h vdd_h 0 dc 0 pwl(0 0 1 0)"]
+    dict for {name c} $starts {
+        dict with c {}
+        lappend out "* copy $name: $about" \
+            {*}[dut $sizing x$name [lmap n {inp inn outp outn outp outn} {string cat $n $suf}] $vdd $en [expr {$name eq "startup"}]] \
+            {*}[network $suf]
+        if {$hold ne ""} {
+            lassign $hold node rail
+            set v [expr {$rail eq "lo" ? 0 : $supply}]
+            set w [expr {$rail eq "lo" ? $supply : 0}]
+            set held [expr {$node eq "out" ? [list outp$suf outn$suf] : [list x$name.o1p x$name.o1n]}]
+            lappend out \
+                "* held at [expr {$rail eq "lo" ? "0 V" : "the supply"}] through the initial operating point, let go at t = 0" \
+                ".ic [join [lmap n $held {string cat "v($n)=$v"}]]" \
+                {*}[start_nodesets $sizing x$name $suf {*}[expr {$node eq "out" ? [list $v $w] : [list $w $v]}]]
+        }
+    }
+    lappend out \
+        ".control" \
+        {*}[solver] \
+        "op"
+    lappend out {*}[range_check $sizing xstartup _e]
+    set tstop [expr {1 + $window}]
+    lappend out \
+        "* the enabled values: common mode and differential output of the EN copy" \
+        "let vocm_on_v = (v(outp_e) + v(outn_e))/2" \
+        "let vdm_on_mv = (v(outp_e) - v(outn_e))*1e3" \
+        "print vocm_on_v vdm_on_mv" \
+        "set p_on = \$curplot" \
+        "* the transient's waveforms" \
+        "alter @ven_e\[pwl\] = \[ 0 0 1u 0 1.001u $supply \]" \
+        "alter @vdd_r\[pwl\] = \[ 0 0 1u $supply \]" \
+        "alter @vdd_h\[pwl\] = \[ 0 $supply 1 $supply \]" \
+        "* the truncation-error bound of the step (ngspice's default is 7): with 7, steps that grow" \
+        "* to tens of ns let the solver jump to solutions outside the rails" \
+        "option trtol=$trtol" \
+        "* a limit by count: the transient stops after $points points" \
+        "stop after $points" \
+        "tran ${tmax}n ${tstop}u 0 ${tmax}n" \
+        "let points = length(time)" \
+        "print points" \
+        "* each released node 10 ps after t = 0, and the time of the first step" \
+        "meas tran out_lo_v0 find v(outp_ol) at=10p" \
+        "meas tran out_hi_v0 find v(outp_oh) at=10p" \
+        "meas tran o1_lo_v0 find v(xo1_lo.o1p) at=10p" \
+        "meas tran o1_hi_v0 find v(xo1_hi.o1p) at=10p" \
+        "let first_step_ps = time\[1\]*1e12" \
+        "print first_step_ps"
+    dict for {name c} $starts {
+        lappend out {*}[tran_range_check $sizing x$name [dict get $c suf]]
+    }
+    set waves {}
+    dict for {name c} $starts {
+        set suf [dict get $c suf]
+        lappend out \
+            "let cm_$name = (v(outp$suf) + v(outn$suf))/2" \
+            "let dm_$name = v(outp$suf) - v(outn$suf)"
+        lappend waves cm_$name dm_$name
+    }
+    lappend out \
+        "* the waveforms the start-ups are timed on, in the run's folder, for a second reading" \
+        "* (studies/start_up/read_raw.tcl)" \
+        "set filetype=ascii" \
+        "write startup.raw [join $waves]"
+    dict for {name c} $starts {
+        dict with c {}
+        lappend out "* $name: $about" \
+            {*}[settle "(v(outp$suf) + v(outn$suf))/2" "(v(outp$suf) - v(outn$suf))" \
+                "{\$p_on}.vocm_on_v" "{\$p_on}.vdm_on_mv/1e3" ${at}e-6 [expr {$at + $window}]e-6 ${name}_us] \
+            "print ${name}_us"
+    }
+    lappend out ".endc" ".end"
+    return "[join $out \n]\n"
+}
+
+# Control lines that time the on-window of each of N cycles of PERIOD us, the window being
+# the last ON us of its cycle, by the lines of settle; startup_us is the worst cycle's
+# figure, worst_cycle its number (the first of equal ones), first_cycle_us the first's.
+proc ::lustersizer::emit_benches::cycles {n period on cm dm refcm refdm} {
+    return [list \
+        "let bu_k = 1" \
+        "let worst_cycle = 0" \
+        "let startup_us = -1" \
+        "while bu_k le $n" \
+        {*}[settle $cm $dm $refcm $refdm "(bu_k*$period - $on)*1e-6" "bu_k*${period}e-6" bu_us "cycle \$&bu_k"] \
+        "if bu_us gt startup_us" \
+        "let startup_us = bu_us" \
+        "let worst_cycle = bu_k" \
+        "end" \
+        "if bu_k eq 1" \
+        "let first_cycle_us = bu_us" \
+        "end" \
+        "let bu_k = bu_k + 1" \
+        "end"]
+}
+
+# Burst: EN cycles of on and off windows, us; transient limits by count: points at most,
+# and the largest step, ns (the step grows to it where the block is quiet).
+variable ::lustersizer::emit_benches::burst_run {cycles 20 on 5 off 5 points 12000 tmax 200 trtol 1}
+
+# Bench burst: one copy of lstia_ota in the TIA, EN switched on and off; each on-window is
+# timed as bench startup times its EN edge, against the enabled values of the operating
+# point run first (EN at its DC value, high). Prints the worst cycle's figure and its number.
+proc ::lustersizer::emit_benches::burst {title sizing {run {}}} {
+    variable burst_run
+    set run [dict merge $burst_run $run]
+    dict with run {}
+    set supply [::lustersizer::sizing::fmt [dict get $sizing vdd]]
+    set period [expr {$on + $off}]
+    set tstop [expr {$cycles * $period}]
+    set out [list $title \
+        ".param vdd=$supply" \
+        "vdd vdd 0 {vdd}" \
+        "* EN: high for the operating point; for the transient (set in the control block, since" \
+        "* ngspice's transient fallback for an operating point would follow the pulse) $cycles cycles," \
+        "* each off for $off us, then on for $on us from the start of a 1 ns edge" \
+        "ven en 0 dc {vdd} pulse({vdd} {vdd} ${off}u 1n 1n [expr {$on * 1000 - 1}]n ${period}u)" \
+        {*}[dut $sizing xdut {inp inn outp outn outp outn}] \
+        {*}[network] \
+        ".control" \
+        {*}[solver] \
+        "op" \
+        {*}[range_check $sizing] \
+        "let vocm_on_v = (v(outp) + v(outn))/2" \
+        "let vdm_on_mv = (v(outp) - v(outn))*1e3" \
+        "print vocm_on_v vdm_on_mv" \
+        "set p_on = \$curplot" \
+        "* the truncation-error bound of the step (ngspice's default is 7): with 7, steps that grow" \
+        "* to tens of ns let the solver jump to solutions outside the rails" \
+        "option trtol=$trtol" \
+        "alter @ven\[pulse\] = \[ 0 $supply ${off}u 1n 1n [expr {$on * 1000 - 1}]n ${period}u \]" \
+        "* limits by count: the transient stops after $points points" \
+        "stop after $points" \
+        "tran ${tmax}n ${tstop}u 0 ${tmax}n" \
+        "let points = length(time)" \
+        "print points" \
+        {*}[tran_range_check $sizing] \
+        {*}[cycles $cycles $period $on "(v(outp) + v(outn))/2" "(v(outp) - v(outn))" \
+            "{\$p_on}.vocm_on_v" "{\$p_on}.vdm_on_mv/1e3"] \
+        "print startup_us worst_cycle first_cycle_us" \
+        ".endc" \
+        ".end"]
     return "[join $out \n]\n"
 }

@@ -137,12 +137,15 @@ namespace eval ::lustersizer::topology {
                 {m_dl_ld    nfet {dl dl vss vss}      "low-rail detector: diode"}
                 {m_dl_p     nfet {o1p dl vss vss}     "low-rail detector: pulls o1p down"}
                 {m_dl_n     nfet {o1n dl vss vss}     "low-rail detector: pulls o1n down"}
+                {m_dl_c     nfet {ncmr dl vss vss}    "low-rail detector: pulls the reference-side diode down, the pfet tail off"}
+                {m_dl_b     nfet {dl nref vss vss}    "low-rail detector: bleeds the pair's leakage off the diode node, so that the pulls stay off until it trips"}
                 {m_dh_t     nfet {tdh nref vss vss}   "high-rail detector: pair tail"}
                 {m_dh_s     nfet {dh vcms tdh vss}    "high-rail detector: sense side, takes the tail when vcms rises above vhi"}
                 {m_dh_r     nfet {vdd vhi tdh vss}    "high-rail detector: threshold side"}
                 {m_dh_ld    pfet {dh dh vdd vdd}      "high-rail detector: diode"}
                 {m_dh_p     pfet {o1p dh vdd vdd}     "high-rail detector: pulls o1p up"}
                 {m_dh_n     pfet {o1n dh vdd vdd}     "high-rail detector: pulls o1n up"}
+                {m_dh_b     pfet {dh pref vdd vdd}    "high-rail detector: bleeds the pair's leakage off the diode node, as m_dl_b"}
                 {m_pd_dl    nfet {dl enb vss vss}     "power-down: low detector off"}
                 {m_pd_dh    pfet {dh en vdd vdd}      "power-down: high detector off"}
                 {m_pd_park  nfet {vcms enb vpark vss} "power-down: outputs parked at the parking divider through the sense resistors"}

@@ -76,6 +76,8 @@ set cases {
     garbled_ratio       ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {15.7} {1S.7}}}
     zero_ratio          ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {15.7} {0}}}
     unknown_ratio       ratios.dm_over_cm   {{after {^\s*cmfb_over_rf\s} {    dm_over_cm 2}}}
+    missing_pull_ratio  ratios.pull_over_tail {{drop {^\s*pull_over_tail\s}}}
+    negative_pull_ratio ratios.pull_over_tail {{sub {^\s*pull_over_tail\s} {0.067} {-0.1}}}
     layout_finger_long  devices.m_cm_fp     {{set m_cm_fp w 0.89} {set m_cm_fp l 17.9}}
 
     inside_finger_width pass {{set m_cs w 4.2} {set m_cs l 18}}
@@ -92,6 +94,7 @@ set cases {
     inside_vdd          pass {{top vdd 2}}
     inside_vcm          pass {{top vcm 1.79}}
     inside_ratio_small  pass {{sub {^\s*cmfb_over_rf\s} {15.7} {1e-9}}}
+    inside_pull_ratio_small pass {{sub {^\s*pull_over_tail\s} {0.067} {1e-9}}}
     inside_current_zero pass {{sub {^\s*startup_ua\s} {0.6} {0}}}
     count_two           pass {{set m_cs count 2} {set c_z count 2}}
     inside_mos_w_high   pass {{set m_cs w 1000} {set m_cs nf 64}}

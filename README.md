@@ -4,7 +4,7 @@ lustersizer is a sizing tool in Tcl. It turns a specification into the laid-out,
 extracted and signed-off baseband transimpedance amplifier `lstia` on SKY130 at 1.8 V:
 it writes the netlists, the ngspice benches and the Magic layout scripts, and hands the
 block to the sign-off tool `signoff`. So far: the OTA `lstia_ota` (the first cut, mended
-for the common mode after extraction), emitted from the sizing file
+for the common mode and for start-up after extraction), emitted from the sizing file
 `specs/lstia_ota.sizing`. The spec file and the sizer come later; everything not built yet
 stands in `signoff/pending`.
 
@@ -17,11 +17,19 @@ elements.
 
 | bench | prints | rows |
 |---|---|---|
-| op | supply current on and off, output common mode `vocm_v` | idd, ipd |
+| op | supply current on and off, output common mode `vocm_v`; the one-DC-state check: operating points started with the outputs and the stage-1 outputs at the rails, each one's supply current, and `dc_spread_pct`, their spread in % of `idd_ma` | idd, ipd; goal dc_spread_pct at most 1 |
 | ac_ol | open-loop differential gain, unity-gain frequency | gain_ol |
 | loop | phase margin and crossover of the differential loop and of the whole common-mode loop (Middlebrook's double injection at both OTA outputs; 0 and an echo line for no crossover, two, or positive feedback at 1 kHz) | pm_dm, pm_cm |
 | cm | signed common-mode gain of stage 1 `a1cm_vv`; the loop through Rf and the CMFB loop at 10 Hz, and their ratio | stage1_cm_gain (stretch) |
 | noise | input-referred spot noise at 5 MHz | noise |
+| startup | six copies of the cell in the TIA, one transient: `startup_us` from an EN edge; `ramp_us` after a 1 us VDD ramp with EN tied high, from VDD at 1.8 V; `out_lo_us`, `out_hi_us`, `o1_lo_us`, `o1_hi_us` after the outputs or the stage-1 outputs are released from 0 V or 1.8 V (`.ic` without `uic`), and the released node 10 ps after t = 0. Each is the last time the output common mode lies outside 1 % of its value at the deck's own operating point, or the differential output outside 1 mV, or the window's length (4 us) where the band does not hold at its end | startup; goals ramp_us, out_lo_us, out_hi_us, o1_lo_us, o1_hi_us at most 2 us |
+| burst | 20 EN cycles, 5 us off then 5 us on, each on-window timed as startup times its EN edge; the worst cycle's figure `startup_us`, its number `worst_cycle`, and the first cycle's | burst_startup |
+
+The transient benches limit themselves by count, never by time: `stop after` a number of
+points (4,000 for startup, 12,000 for burst: about 8 and 2.5 times what a working block needs), a largest step (50 ns and 200 ns), and
+ngspice's truncation-error bound `trtol` at 1 (its default 7 let the burst's steps grow
+until the solver jumped to states outside the rails). After each transient the deck
+voids its run (an error line) when a watched node went more than 0.5 V outside the rails.
 
 ## Set-up
 
@@ -113,6 +121,8 @@ with that check on.
 | `.ci/run` | what CI runs: one build, `make test`, then `signoff run` on that build, with each step's time |
 | `tclsh bin/lustersizer help` | the tool's own commands |
 | `studies/first_cut/run.sh DECK [CORNER TEMP ...]` | a schematic study deck of the first cut, at 15 corners unless corners are given (studies/first_cut/README.md); not a sign-off |
+| `signoff sim studies/start_up/study.toml pull --schematic` | the rail detectors' pull against the stage-1 tail current at the seven corners (ratios.pull_over_tail of the sizing) |
+| `tclsh studies/start_up/read_raw.tcl build/signoff/lstia/spec/startup/tt_27` | the start-up figures of a run of bench startup read a second way from the waveforms it wrote (exit 1 beyond 5 %) |
 
 ## Folders
 
@@ -128,5 +138,5 @@ with that check on.
 | `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `pending`; `first_cut_study.toml`, a study configuration CI never runs | yes |
 | `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl` | yes |
 | `doc/` | `design_review.rst`: the design review's findings and what covers each | yes |
-| `studies/` | study decks, not signed off (`studies/first_cut/` now) | yes |
+| `studies/` | study decks and their second computations, not signed off (`first_cut/`, `common_mode/`, `start_up/`) | yes |
 | `build/` | everything built: views, GDS, extraction, run folders, the tests' scratch folders | no |
