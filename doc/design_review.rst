@@ -59,11 +59,11 @@ added here the same way (see the last table).
        nodes are parked (bias gates, stage-1 outputs at vss). Rail detectors pull the
        stage-1 outputs directly when the sensed common mode nears a rail (architecture,
        sections 2 and 7).
-     - Six starts (an EN edge, a VDD ramp with EN high, the outputs released from 0,
-       0.5, 1.3 and 1.8 V) at 15 schematic corners, 90 runs (`run.sh startup.sp`):
-       each run ends at the same output common mode as the others of its corner, the
-       last 3 us within 0.19 uV peak-to-peak. Pending: benches startup and burst with
-       their rail-release cases; fault narrow tail.
+     - Bench startup at the seven locked corners on the extracted layout: the outputs
+       and the stage-1 outputs released from each rail (goals of 2 us, worst 1.62 us);
+       bench op's one-DC-state check (goal of 1 %, worst 0.68 %); fault narrow_tail
+       (section "Start-up after extraction" below). The 90 schematic starts of
+       `run.sh startup.sp` (first cut, commit d8430cb) are a study, not a bench.
    * - 4
      - The seed's LP2 formula leaves out CL; with CL = 1 pF the loop's abs(T) w^2 falls
        outside verify's 25 % of it.
@@ -105,8 +105,11 @@ added here the same way (see the last table).
      - startup_us over the on-window, printing the window's length where the band
        never holds; row startup_mismatch over the 40 samples (architecture, section 7).
        The end value follows case 1 of the second review.
-     - Pending: bench startup, the mismatch deck (row startup_mismatch), fault narrow
-       tail failing with a number.
+     - Bench startup and bench burst print the window's length where the band does not
+       hold at its end (tests/benches.test: settle-never, settle-end-cm-past,
+       settle-end-dm-past, settle-stopped); fault narrow_tail fails row startup with
+       4 us, a number. Pending: the mismatch deck (row startup_mismatch), where the 1 mV
+       clause bites.
    * - 8
      - Passive corners ran only paired with transistor corners, never at the worst
        ends: idd at slow transistors with low R, gain and noise at fast transistors
@@ -185,11 +188,13 @@ Cases of the second review
    * - 1
      - Start-up time measured against the block's own end value, so a latched or dead
        block passes (architecture, section 7, startup_us).
-     - Nothing: no startup, burst or mismatch bench exists yet.
-     - Not built yet; the three benches come later. The rule for them is written into
-       their pending lines: measure the common mode against the sizing's enabled value
-       for that corner, confirmed by a separate operating point, and print the
-       window's length whenever the end value is outside 1 % of it.
+     - Benches startup and burst at the seven corners on the extracted layout, commit
+       a6de04f; tests/benches.test (settle-*, cycles-*).
+     - Covered: both benches take the enabled values from an operating point of their
+       own deck, run with every source at its DC value before the transient, never from
+       the transient's end, and print the window's length where the band does not hold
+       at its end. Fault narrow_tail (a latched block) fails row startup with 4 us. The
+       mismatch deck, which must do the same, is pending.
    * - 2
      - With EN high while VDD rises, the common-mode loop latched at a rail, and a CMFB
        acting only on a tail could not free it.
@@ -201,8 +206,11 @@ Cases of the second review
        limit cycle of about 1.5 V peak-to-peak followed. Fixed by the rail detectors,
        which drive the stage-1 outputs directly through current-limited devices, and by
        the CMFB acting on both tails in opposite senses; in the first cut the case ends
-       at the corner's operating point at all 15 corners. It must become a case of
-       bench startup: pending.
+       at the corner's operating point at all 15 corners. Now the case ramp of bench
+       startup: a 1 us VDD ramp with EN tied high, timed from VDD at 1.8 V, bounded at
+       2 us by a goal: 0 to 0.81 us on the extracted layout at the seven corners (commit
+       a6de04f). The mended circuit of the common-mode work failed it at fs_125 and
+       ff_125 (outputs latched at 13 and 35 mV) until the repair below.
    * - 3
      - Nothing set the stage-2 current: a complementary common source between the
        rails runs at a current set by thresholds.
@@ -580,3 +588,167 @@ what was measured while mending it, and what is known to be weak.
      - A pfet_01v8_lvt 0.42 or 0.5 um wide drew drain and source shorted (lvs) at l 1
        to 8 um; the emitter now refuses such a size (cases layout_finger_long and
        inside_layout_finger_long). Why the generator's wiring shorts it was not found.
+
+Start-up after extraction
+-------------------------
+
+Findings 11 and 12 of the review of the first cut, measured on the extracted layout, with
+what now covers each. Figures: `signoff run signoff/lstia.toml` on commit a6de04f, 8
+cores (verdict SIGNOFF OPEN: every binding row that has a bench is met, the goals pass,
+both faults are caught); second computations in studies/start_up/README.md.
+
+.. list-table:: Findings 11 and 12 of the review of the first cut
+   :header-rows: 1
+   :widths: 3 30 33 34
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - The block does not start after extraction: the common mode oscillates at tt_27,
+       sits at 1.74 V at ss_m40, oscillates at fs_125; the megaohm reference node couples
+       to the outputs.
+     - The common-mode work: an EN-switched reference ladder of about 150 kOhm in place
+       of the megaohm node. This work: the low-rail detector also cuts the pfet tail
+       (m_dl_c), bleeders keep both detectors off at the operating point (m_dl_b,
+       m_dh_b).
+     - Row startup (bench startup, EN edge): 0.145 us (ff_125) to 1.023 us (ss_m40).
+       Row burst_startup (bench burst, worst of 20 cycles): 0.145 to 1.021 us; the worst
+       cycle is the first at six corners, the third at ss_125 (0.209 against 0.204 us).
+       Fault narrow_tail: startup 4 us (the window) at ff_m40 and one more corner.
+   * - 12
+     - A second DC state: outputs near ground, stage-1 outputs near the supply.
+     - It was real: on the mended circuit of the common-mode work a VDD ramp at fs_125
+       ended there in a transient (vocm 13 mV for microseconds, schematic and
+       extracted). With the inputs at ground the nfet pair is off; the degenerated CMFB
+       pair keeps its reference side on (about 4 uA at fs_125, from the node voltages
+       across the degeneration), whose mirror keeps the pfet tail at about 16 times that,
+       against the low detector's pulls of 19.8 uA (schematic, before the bleeders).
+       m_dl_c (nfet 4/0.5 on the detector's diode) now pulls the reference-side diode
+       down, which turns the pfet tail off, and the pulls then win.
+     - Bench op: operating points from four starts with the outputs and the stage-1
+       outputs at the rails draw the first one's supply current within 0.68 % (ff_m40)
+       and 0.044 % elsewhere (goal 1 %); on the common-mode work's circuit the same check
+       gives 10.0 % at fs_125 (schematic). Bench startup's releases of the outputs and
+       of the stage-1 outputs from each rail: 0.08 to 1.62 us (goals 2 us).
+
+.. list-table:: Start-up figures per corner, us (bench startup; bench burst)
+   :header-rows: 1
+
+   * - corner
+     - EN edge
+     - VDD ramp
+     - outputs from 0 V
+     - outputs from 1.8 V
+     - stage 1 from 0 V
+     - stage 1 from 1.8 V
+     - burst, worst cycle
+   * - tt_27
+     - 0.186
+     - 0.254
+     - 0.205
+     - 0.185
+     - 0.702
+     - 0.389
+     - 0.186 (1)
+   * - ss_125
+     - 0.204
+     - 0.101
+     - 0.248
+     - 0.245
+     - 0.609
+     - 0.395
+     - 0.209 (3)
+   * - ss_m40
+     - 1.023
+     - 0.807
+     - 0.962
+     - 0.240
+     - 1.623
+     - 1.141
+     - 1.021 (1)
+   * - ff_125
+     - 0.145
+     - 0.000
+     - 0.077
+     - 0.158
+     - 0.335
+     - 0.282
+     - 0.145 (1)
+   * - ff_m40
+     - 0.165
+     - 0.328
+     - 0.283
+     - 0.147
+     - 0.801
+     - 0.392
+     - 0.165 (1)
+   * - sf_m40
+     - 0.792
+     - 0.572
+     - 0.736
+     - 0.198
+     - 1.054
+     - 1.049
+     - 0.790 (1)
+   * - fs_125
+     - 0.176
+     - 0.066
+     - 0.089
+     - 0.200
+     - 0.424
+     - 0.394
+     - 0.175 (1)
+
+A ramp figure of 0 means the common mode was inside 1 % when VDD reached 1.8 V and stayed.
+
+Review of the start-up repair. No reviewer outside the design took part; what follows is
+what was measured while making it, and what is known to be weak.
+
+.. list-table:: The start-up repair: changes and what was measured
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change, or attempt
+     - Measured, or known weak
+   * - m_dl_c, the low-rail detector cuts the pfet tail
+     - Schematic, VDD ramp with EN high at fs_125: the common mode at 4 us went from
+       13 mV to 0.780 V. Alone it cost the common-mode loop 2 to 4 deg at 125 C on the
+       extracted layout (pm_cm 54.40 deg at ff_125, 54.79 at fs_125, under the row's 55):
+       at 125 C the detector leaks (its pair is 0.2 V from its threshold) and the leakage
+       sets a gain from the sensed common mode into the pfet tail's mirror.
+   * - Attempt: 10 x 10 um MIM capacitors on the detectors' diode nodes
+     - pm_cm back to 57.4 deg, but the diode nodes now released slowly after a trip, and
+       start-up slowed: 1.909 us at ss_125 (0.537 without them). Dropped.
+   * - m_dl_b and m_dh_b, the detectors' bleeders (nfet 1/6 from nref, pfet 1/1.5 from
+       pref, about 0.5 uA each)
+     - They take the pair's leakage (0.2 uA at ff_125) off the diode node, so the pulls
+       stay off until a detector trips. pm_cm 57.43 (ff_m40) to 63.31 deg. A tripped
+       detector's pull against the stage-1 pfet tail current, the lesser detector, is
+       0.067 at ss_m40 and 0.068 at fs_125 (ratios.pull_over_tail of the sizing). Start-up
+       is slower than with m_dl_c alone at -40 C (ss_m40 1.02 us against 0.74 us).
+   * - gmin 1e-10 S for the operating points (every bench), ipd at the default 1e-12
+     - At ff_m40 the extracted cell's operating points left Newton's method and gmin
+       stepping without a solution in some decks; ngspice's transient fallback then ran
+       on in bench cm (stopped after more than 5 CPU-minutes) or ended off the operating
+       point in bench burst (vocm 0.42 V, the next row). With 1e-10 those decks converge
+       by gmin stepping.
+   * - The benches' operating point with every source at its DC value
+     - ngspice's transient fallback follows the sources' waveforms, not their DC values:
+       bench burst's EN pulse, low at t = 0, gave an operating point at vocm 0.42 V at
+       ff_m40. Both start-up benches now hold the DC state in the sources and set the
+       waveforms with alter after the operating point; only the EN copy has .nodeset lines.
+   * - ngspice's trtol at 1 (default 7)
+     - With 7 and a largest step of 500 ns, bench burst at tt_27 jumped within one 40 ns
+       step into a state with pref at 2.67 V and nref at 2.73 V, beyond the supply, and
+       stayed there through later cycles. The benches now void a run in which a watched
+       node goes more than 0.5 V outside the rails.
+   * - Known weak: the one-DC-state check at ff_m40
+     - Three of the four rail starts reach their operating point only through ngspice's
+       transient fallback, at 0.5276 mA against 0.5240 mA by gmin stepping, with the
+       parking divider's node at 0.68 V against 0.80 V; a fallback run to 100 us gave
+       0.5277 mA. Whether this is a second state of the divider or the fallback's own
+       end was not found. It passes the 1 % goal with 0.68 %.
+   * - Known weak: the output common mode at fs_125
+     - 0.746 V (bench op), 54 mV under the sizing's 0.8 V; no row bounds it.

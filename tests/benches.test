@@ -197,4 +197,28 @@ test cycles-first-worse {the first cycle settles later: worst 0.6 us, cycle 1} -
     cycles_run first "0 0.9 0.68u 0.9 1.68u 0.8 2.2u 0.8 2.3u 0.9 2.38u 0.9 3.38u 0.8 4u 0.8"
 } -result {0.60 1.00 0.60}
 
+# The spread of bench op's one-DC-state check over made-up supply currents.
+proc spread_run {name values} {
+    set deck [list "* made-up supply currents: $name" "v1 a 0 1" "r1 a 0 1k" ".control" "op" \
+        "let i1 = 0.5" "let i2 = 0.505" "let i3 = 0.499" \
+        {*}[::lustersizer::emit_benches::spread $values sp] "print sp" ".endc" ".end"]
+    format %.4f [printed_value [deck_run sp-$name $deck] sp]
+}
+
+test spread-orders {the largest less the least, in % of the first, whatever the order} -body {
+    list [spread_run up {i1 i2 i3}] [spread_run down {i1 i3 i2}]
+} -result {1.2000 1.2000}
+
+test spread-first-greatest {the greatest first: % of it} -body {
+    spread_run greatest {i2 i1 i3}
+} -result 1.1881
+
+test spread-equal {equal currents: 0} -body {
+    spread_run equal {i1 i1 i1}
+} -result 0.0000
+
+test spread-missing {a current that is not there fails the run} -body {
+    spread_run missing {i1 i4}
+} -returnCodes error -match glob -result {ngspice failed on sp-missing*}
+
 cleanupTests

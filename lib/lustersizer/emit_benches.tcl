@@ -66,41 +66,42 @@ variable ::lustersizer::emit_benches::watched {
     xdut.enb xdut.xcm.vcms xdut.xcm.vcmref xdut.xcm.vpark xdut.xbias.nrs xdut.xs1.tp xdut.xs1.tn
     xdut.xcm.cmss xdut.xcm.cmsr xdut.xcm.ncmr xdut.xcm.vhi xdut.xcm.vlo xdut.xcm.dl xdut.xcm.dh
 }
-# The watched nodes of the copy INST whose port nets end in SUF.
-proc ::lustersizer::emit_benches::range_check {sizing {inst xdut} {suf ""}} {
+# Control lines that void the run (an error line) when one of the watched nodes of the copy
+# INST, whose port nets end in SUF, lies beyond MARGIN volts outside the rails: after an
+# operating point (KIND op, the node's value), or over a transient (KIND tran, its largest
+# and least value).
+proc ::lustersizer::emit_benches::bounds_check {sizing inst suf kind margin} {
     variable watched
-    set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + 0.1}]]]
+    set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + $margin}]]]
+    set lo [::lustersizer::sizing::fmt [expr {-$margin}]]
     set nodes [lmap n $watched {
         expr {[string match xdut.* $n] ? "$inst[string range $n 4 end]" : "$n$suf"}
     }]
+    if {$kind eq "op"} {
+        lassign [list "v(\$node)" "v(\$node)" "operating point" "lies above" "lies below"] top bottom what above below
+    } else {
+        lassign [list "vecmax(v(\$node))" "vecmin(v(\$node))" "transient" "rises above" "falls below"] top bottom what above below
+    }
     return [list \
         "foreach node [join $nodes]" \
-        "if v(\$node) > $hi" \
-        "echo \"Error: operating point: node \$node lies above $hi V\"" \
+        "if $top > $hi" \
+        "echo \"Error: $what: node \$node $above $hi V\"" \
         "end" \
-        "if v(\$node) < -0.1" \
-        "echo \"Error: operating point: node \$node lies below -0.1 V\"" \
+        "if $bottom < $lo" \
+        "echo \"Error: $what: node \$node $below $lo V\"" \
         "end" \
         "end"]
 }
 
-# The same nodes over a transient: a node more than a junction's forward drop (0.5 V)
-# outside the rails is a solution no circuit reaches, and its echo line voids the run.
+# After an operating point: 0.1 V beyond the rails.
+proc ::lustersizer::emit_benches::range_check {sizing {inst xdut} {suf ""}} {
+    bounds_check $sizing $inst $suf op 0.1
+}
+
+# Over a transient: a node more than a junction's forward drop (0.5 V) outside the rails is
+# a solution no circuit reaches.
 proc ::lustersizer::emit_benches::tran_range_check {sizing {inst xdut} {suf ""}} {
-    variable watched
-    set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + 0.5}]]]
-    set nodes [lmap n $watched {
-        expr {[string match xdut.* $n] ? "$inst[string range $n 4 end]" : "$n$suf"}
-    }]
-    return [list \
-        "foreach node [join $nodes]" \
-        "if vecmax(v(\$node)) > $hi" \
-        "echo \"Error: transient: node \$node rises above $hi V\"" \
-        "end" \
-        "if vecmin(v(\$node)) < -0.5" \
-        "echo \"Error: transient: node \$node falls below -0.5 V\"" \
-        "end" \
-        "end"]
+    bounds_check $sizing $inst $suf tran 0.5
 }
 
 # Control lines that every bench runs before its first operating point: ngspice's gmin at
@@ -135,6 +136,21 @@ proc ::lustersizer::emit_benches::start_nodesets {sizing inst suf out o1} {
     return [list \
         ".nodeset [join [lmap n $ports {string cat "v($n)=$out"}]] v($inst.o1p)=$o1 v($inst.o1n)=$o1 v($inst.xcm.vcms)=$out" \
         ".nodeset v($inst.xcm.vcmref)=$vcm v($inst.xcm.vpark)=$vcm v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1"]
+}
+
+# Control lines that set OUT to the largest minus the least of the vector expressions
+# VALUES, in % of the first: max(a, b) = (a + b + |a - b|)/2, min(a, b) = (a + b - |a - b|)/2.
+proc ::lustersizer::emit_benches::spread {values out} {
+    set first [lindex $values 0]
+    set lines [list "* the largest and the least supply current, max(a, b) = (a + b + |a - b|)/2" \
+        "let dc_hi = $first" "let dc_lo = $first"]
+    foreach x [lrange $values 1 end] {
+        lappend lines \
+            "let dc_hi = (dc_hi + $x + abs(dc_hi - $x))/2" \
+            "let dc_lo = (dc_lo + $x - abs(dc_lo - $x))/2"
+    }
+    lappend lines "let $out = 100*(dc_hi - dc_lo)/$first"
+    return $lines
 }
 
 # Bench op: supply current on and off, the output common mode, and the one-DC-state check.
@@ -191,17 +207,9 @@ proc ::lustersizer::emit_benches::op {title sizing} {
             "set p_$name = \$curplot"
     }
     lappend out \
-        "* the largest and the least supply current, max(a, b) = (a + b + |a - b|)/2" \
-        "let dc_hi = {\$p_on}.idd_ma" \
-        "let dc_lo = {\$p_on}.idd_ma"
-    dict for {name s} $dc_starts {
-        set x "{\$p_$name}.idd_${name}_ma"
-        lappend out \
-            "let dc_hi = (dc_hi + $x + abs(dc_hi - $x))/2" \
-            "let dc_lo = (dc_lo + $x - abs(dc_lo - $x))/2"
-    }
-    lappend out \
-        "let dc_spread_pct = 100*(dc_hi - dc_lo)/{\$p_on}.idd_ma" \
+        {*}[spread [list "{\$p_on}.idd_ma" {*}[lmap name [dict keys $dc_starts] {
+            string cat "{\$p_$name}.idd_${name}_ma"
+        }]] dc_spread_pct] \
         "print dc_spread_pct" \
         ".endc" \
         ".end"

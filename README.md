@@ -30,6 +30,11 @@ points (4,000 for startup, 12,000 for burst: about 8 and 2.5 times what a workin
 ngspice's truncation-error bound `trtol` at 1 (its default 7 let the burst's steps grow
 until the solver jumped to states outside the rails). After each transient the deck
 voids its run (an error line) when a watched node went more than 0.5 V outside the rails.
+Every bench solves its operating points with ngspice's gmin at 1e-10 S (default 1e-12):
+with the default, some of the extracted cell's operating points at ff -40 C found no
+solution by gmin stepping and ngspice's transient fallback ran on or ended off them. Some
+still reach theirs only through that fallback, which signoff notes. Bench op measures ipd
+at the default gmin (lib/lustersizer/emit_benches.tcl, solver).
 
 ## Set-up
 
