@@ -593,9 +593,11 @@ Start-up after extraction
 -------------------------
 
 Findings 11 and 12 of the review of the first cut, measured on the extracted layout, with
-what now covers each. Figures: `signoff run signoff/lstia.toml` on commit a6de04f, 8
-cores (verdict SIGNOFF OPEN: every binding row that has a bench is met, the goals pass,
-both faults are caught); second computations in studies/start_up/README.md.
+what now covers each. Figures: `signoff run signoff/lstia.toml` in `.ci/run` on a clean
+clone of commit a6de04f, 2 cores (verdict SIGNOFF OPEN: every binding row that has a bench
+is met, the goals pass, both faults are caught; a run on 8 cores of a tree that differed
+from it only in comments and in the sizing's recorded ratio gave the same figures); second
+computations in studies/start_up/README.md.
 
 .. list-table:: Findings 11 and 12 of the review of the first cut
    :header-rows: 1
@@ -616,7 +618,11 @@ both faults are caught); second computations in studies/start_up/README.md.
      - Row startup (bench startup, EN edge): 0.145 us (ff_125) to 1.023 us (ss_m40).
        Row burst_startup (bench burst, worst of 20 cycles): 0.145 to 1.021 us; the worst
        cycle is the first at six corners, the third at ss_125 (0.209 against 0.204 us).
-       Fault narrow_tail: startup 4 us (the window) at ff_m40 and one more corner.
+       Fault narrow_tail (the low detector's tail 0.42/18 um): row startup 4 us (the
+       window) at ff_m40 and sf_m40, where the deck's own operating point lands on the
+       latched state (vocm 4 mV) or short of the enabled one (0.47 V); the EN edge still
+       starts at the other five corners. The VDD ramp, the outputs released from 0 V and
+       the stage-1 outputs released from 1.8 V end latched (4 us) at all seven.
    * - 12
      - A second DC state: outputs near ground, stage-1 outputs near the supply.
      - It was real: on the mended circuit of the common-mode work a VDD ramp at fs_125

@@ -70,19 +70,24 @@ in `signoff/pending` with its reason: the block is not signed off yet.
 tclsh, Magic one process, the tests one tclsh at a time with one ngspice thread a run (the
 test two-runs runs two test runs at once). `signoff run` spreads its checks and
 simulations over the machine's cores. Times of `.ci/run` on a clean clone of commit
-a2792b1, in an empty HOME of its own, on this 8-core machine and held to two of its cores:
+a6de04f, in an empty HOME of its own, held to two cores of this 8-core machine
+(`taskset -c 4,5`):
 
-| step | 8 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| install (nothing to install) | 0 s | 0 s |
-| build: `make views gds` | 3 s | 3 s |
-| `make test` | 94 s | 88 s |
-| `signoff run signoff/lstia.toml` | 12 s | 24 s |
-| total | 109 s | 115 s |
+| step | 2 cores |
+|---|---|
+| install (nothing to install) | 0 s |
+| build: `make views gds` | 4 s |
+| `make test` | 137 s |
+| `signoff run signoff/lstia.toml` | 1482 s (spec 970 s, faults 511 s) |
+| total | 1623 s (27 min; 44.7 CPU-minutes) |
 
-On 8 cores `signoff run` alone took 11.8 s and 53 s of CPU, about four and a half cores
-busy on average (`/usr/bin/time signoff run signoff/lstia.toml` after `make gds`, same
-commit).
+On all 8 cores `signoff run signoff/lstia.toml` took 10.4 min and 60.7 CPU-minutes, on a
+tree that differed from commit a6de04f only in comments and in the sizing's recorded ratio,
+after `make gds`. The transient benches dominate. Each run of bench startup costs
+90 to 258 CPU-seconds (458 to 550 points; 258 s at ff_m40, where operating points fall
+back to ngspice's transient method), each run of bench burst 92 to 153 CPU-seconds (4,692
+to 5,669 points): each run.sp of that signoff run run again alone, `/usr/bin/time`, user
+seconds. Fault narrow_tail runs bench startup again at the seven corners.
 
 ## Tests
 

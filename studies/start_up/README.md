@@ -33,7 +33,8 @@ startup fails.
 ## Bench startup read a second way
 
 `tclsh studies/start_up/read_raw.tcl build/signoff/lstia/spec/startup/CORNER` on the run
-folders of `signoff run signoff/lstia.toml` (commit a6de04f, 8 cores). At tt_27, us:
+folders of `signoff run signoff/lstia.toml` in `.ci/run` on a clean clone of commit
+a6de04f. At tt_27, us:
 
 | start | bench | read_raw.tcl | difference |
 |---|---|---|---|
