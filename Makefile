@@ -9,7 +9,7 @@ TOOLS  := tclsh ngspice magic netgen signoff
 # A word for the shell, in single quotes: no $, backquote or space of it is expanded.
 shell_quote = '$(subst ','\'',$(1))'
 
-.PHONY: all views gds signoff test update-views clean
+.PHONY: all views gds signoff test update-views tables bench-tables clean
 
 all: signoff
 
@@ -69,6 +69,14 @@ signoff: gds
 # The README's test command.
 test: views
 	tclsh tests/all.tcl
+
+# The kit's gm/ID, noise and Pelgrom tables, into build/tables/; one ngspice a corner.
+tables:
+	tclsh bin/lustersizer tables
+
+# A benchmark, not a test: the tables' build times, a corner's load and 1,000 lookups.
+bench-tables:
+	tclsh bin/lustersizer bench-tables
 
 # A developer's step, never CI's: the built views over the committed ones.
 update-views: gds

@@ -55,9 +55,9 @@ proc ::lustersizer::grid::get {name} {
 }
 
 proc ::lustersizer::grid::polarity {device} {
-    switch -glob -- $device {
-        nfet_* { return 1 }
-        pfet_* { return -1 }
+    switch -- $device {
+        nfet_01v8 - nfet_01v8_lvt { return 1 }
+        pfet_01v8 - pfet_01v8_lvt { return -1 }
     }
     error "unknown device \"$device\""
 }

@@ -147,10 +147,11 @@ proc ::lustersizer::table_file::open_table {path corner} {
                 fail $path "line [expr {$first + $row}] is not the row of [string map {\t " "} [regsub -all { +} $lead " "]]"
             }
         }
-        # the signs of the current and the threshold against the device's polarity
+        # the sign of the current against the device's polarity (not the threshold's: the
+        # short pfet_01v8_lvt at fs and 125 C has a threshold of the other sign)
         set offset [expr {$base + ($start + $n - 1) * $length}]
         set last [split [string range $text $offset [expr {$offset + $length - 2}]] \t]
-        foreach column {id vth} {
+        foreach column {id} {
             set value [lindex $last [lsearch -exact $::lustersizer::grid::columns $column]]
             if {![string is double -strict $value] || $value * $sign <= 0} {
                 fail $path "line [expr {$first + $start + $n - 1}]: $column \"[string trim $value]\" does not have the sign of a [lindex $curve 0]"

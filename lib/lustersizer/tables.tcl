@@ -111,8 +111,8 @@ proc ::lustersizer::tables::start {job grid work} {
     return $pipe
 }
 
-# The whole build. options: corners, jobs, out, grid (a name), split (one process a
-# length). Returns a summary dict; throws on any failure, leaving the output folder as it was.
+# The whole build. options: corners, jobs, out, work (a folder of its own for the run
+# folders), grid (a name), split (one process a length), command (for the header). Returns a summary dict; throws on any failure, leaving the output folder as it was.
 proc ::lustersizer::tables::build {options} {
     set gridname [dict get $options grid]
     set grid [::lustersizer::grid::get $gridname]
@@ -120,7 +120,8 @@ proc ::lustersizer::tables::build {options} {
     set out [dict get $options out]
     set work [dict get $options work]
     set split [dict get $options split]
-    set header [dict create commit [commit $::lustersizer::tables::root] grid $gridname]
+    set header [dict create commit [commit $::lustersizer::tables::root] grid $gridname \
+        command [expr {[dict exists $options command] ? [dict get $options command] : "the Tcl call ::lustersizer::tables::build"}]]
 
     file delete -force $work
     file mkdir $work

@@ -156,7 +156,9 @@ proc ::lustersizer::tables_deck::noise_lines {instances grid} {
 }
 
 # The Pelgrom deck: pairs of each device at each length of the mismatch set, on the
-# mismatch section of the typical corner with a fixed seed; one operating point.
+# mismatch section of the typical corner with a fixed seed. A second operating point with
+# |VGS| 1 mV higher gives each device's transconductance at its terminals: the intrinsic
+# gm that BSIM4 reports leaves out the drop on the source resistance.
 proc ::lustersizer::tables_deck::mismatch {devices} {
     variable ::lustersizer::grid::width
     set set $::lustersizer::grid::mismatch
@@ -166,7 +168,8 @@ proc ::lustersizer::tables_deck::mismatch {devices} {
     set lines [list "* lustersizer tables: Pelgrom pairs" ".lib kit/sky130.lib.spice tt_mm" \
         ".option seed=$seed" ".temp 27" \
         "vg gn 0 dc $vgs" "vgp gp 0 dc -$vgs" "vd dn 0 dc $vds" "vdp dp 0 dc -$vds"]
-    set echoes {}
+    set first {}
+    set second {}
     set k 0
     foreach device $devices {
         set n [expr {[::lustersizer::grid::polarity $device] > 0 ? "n" : "p"}]
@@ -176,12 +179,14 @@ proc ::lustersizer::tables_deck::mismatch {devices} {
                     incr k
                     lappend lines "x$k d$n g$n 0 0 sky130_fd_pr__$device w=$width l=$l nf=1"
                     set m [model $k $device]
-                    lappend echoes "let qv = @$m\[vth\]" "let qi = @$m\[id\]" "let qg = @$m\[gm\]" \
-                        "echo mm $device $l $pair $side \$&qv \$&qi \$&qg"
+                    lappend first "let qv = @$m\[vth\]" "let qi = @$m\[id\]" \
+                        "echo mm $device $l $pair $side \$&qv \$&qi"
+                    lappend second "let qi = @$m\[id\]" "echo mm2 $device $l $pair $side \$&qi"
                 }
             }
         }
     }
-    lappend lines ".control" "op" {*}$echoes ".endc" ".end"
+    set up [expr {$vgs + 0.001}]
+    lappend lines ".control" "op" {*}$first "alter vg dc=$up" "alter vgp dc=-$up" "op" {*}$second ".endc" ".end"
     return "[join $lines \n]\n"
 }
