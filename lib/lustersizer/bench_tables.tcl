@@ -50,6 +50,7 @@ proc ::lustersizer::bench_tables::run {jobs} {
     lassign [build tt 1 $split $jobs] t1 l1
     puts [format "five_corners_s = %.1f" $t5]
     puts [format "five_corners_model_loads = %d" $l5]
+    puts [format "five_corners_s_a_corner = %.1f" [expr {$t5 / [llength $::lustersizer::grid::corners]}]]
     puts [format "tt_a_length_s = %.1f" $t1]
     puts [format "tt_a_length_model_loads = %d" $l1]
     puts [format "ratio_tt_a_length_over_five_corners = %.3f" [expr {$t1 / $t5}]]
