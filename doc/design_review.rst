@@ -758,3 +758,54 @@ what was measured while making it, and what is known to be weak.
        end was not found. It passes the 1 % goal with 0.68 %.
    * - Known weak: the output common mode at fs_125
      - 0.746 V (bench op), 54 mV under the sizing's 0.8 V; no row bounds it.
+
+The gm/ID tables
+----------------
+
+The tables (architecture, section 5) depart from the plan where the circuit or the kit
+asked for it. Figures come from `taskset -c 4,5 make bench-tables` (its tables) and
+`tclsh tests/tables_cover.test` at commit 5c27370.
+
+.. list-table:: Changes to the tables' plan and what covers each
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Failing case without it
+     - Covered by
+   * - VDS to 1.6 V and VSB to 1.2 V (plan: 1.3 and 0.8 V); 638,568 rows a corner
+     - The mended block's detectors lie outside the planned grid: m_dh_r at VDS 1.333 V
+       (ss_m40), m_dl_s at VSB 0.996 V (fs_125), schematic operating points
+     - tests/tables_cover.test: every biased MOS looked up at the seven locked corners
+   * - Rows of a fixed width, a curve found by its offset and checked when first read
+     - Splitting a 98 MB corner into lines and fields took seconds; now a corner loads
+       in 0.16 s and 1,000 lookups at one temperature take 0.68 s
+     - `make bench-tables`; tests bad-truncated, bad-garbled-width, bad-garbled-number
+   * - Polarity checked by the sign of the drain current, not of the threshold
+     - pfet_01v8_lvt, L 0.35 um, at fs and 125 C, VDS 0.1 V: the model's threshold
+       crosses zero (vth +0.039 V in SPICE's sign), so the full fs table was refused
+     - tests bad-swapped-rows and bad-swapped-values
+   * - Noise also at VGS 1.8 V and at the curve's top, so that gamma spans the gm/ID
+       range at the noise bias
+     - A lookup at a gm/ID under 5 S/A (stage-2 sources at 4.7 S/A, ff_125) or above the
+       last multiple of 5 had no gamma. At a top that lies at VGS 0 the models give a
+       gamma far under shot noise (nfet_01v8_lvt, L 1 um, 27 C: 0.072); it stays in
+       the table as the model's own
+     - tests gamma-hand and gmid-edges
+   * - The gm/ID targets of the noise runs searched from the curve's top
+     - ngspice's meas with fall=last misses a crossing in the sweep's first interval
+       (pfet_01v8, L 0.15 um, 125 C, whose gm/ID falls from VGS 0): the tt run failed
+     - the full build of `make tables`
+   * - A_beta from the pairs' terminal gm
+     - The kit's mismatch moves the threshold alone (delvto); A_beta reads 0.03 to
+       1.45 % um over the four devices, what a first-order split of dID/ID leaves
+     - tests pelgrom-avt-hand (A_vt within 30 % of sqrt(2) sw_mm_vth0) and
+       pelgrom-abeta-small (under half of (gm/ID) A_vt), on the small tables' lvt devices
+   * - Known miss: the start-up pull-up m_st_ld (L 18 um) lies beyond the lengths
+     - It is biased in saturation (0.5 to 0.72 uA) at every corner; the tables stop at
+       4 um as planned
+     - tables-cover-long, listed in tests/known_misses.tcl and signoff/pending
+   * - Not looked up: the detectors' sense sides m_dl_s and m_dh_s
+     - Idle, they sit at the top of their gm/ID curves (m_dh_s at 38.7 S/A, sf_m40),
+       above the curve of the next lower VSB and above the noise table's top at VSB 0
+     - test cover-idle-sides: each carries under 5 % of its tail at every corner

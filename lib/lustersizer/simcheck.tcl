@@ -8,15 +8,7 @@ namespace eval ::lustersizer::simcheck {
 
 # The kit's combined model folder: a run reaches it through the link kit in its folder.
 proc ::lustersizer::simcheck::kit {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set combined [file normalize [file join $env(PDK_ROOT) sky130A libs.tech combined]]
-    if {![file readable [file join $combined sky130.lib.spice]]} {
-        error "no kit models at [file join $combined sky130.lib.spice]"
-    }
-    return $combined
+    ::lustersizer::grid::models_dir
 }
 
 # A deck for ngspice alone: the kit's models at a corner and temperature, the netlist, then

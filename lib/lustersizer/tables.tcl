@@ -112,7 +112,8 @@ proc ::lustersizer::tables::start {job grid work} {
 }
 
 # The whole build. options: corners, jobs, out, work (a folder of its own for the run
-# folders), grid (a name), split (one process a length), command (for the header). Returns a summary dict; throws on any failure, leaving the output folder as it was.
+# folders), grid (a name), split (one process a length), command (for the header).
+# Returns {seconds loads outputs}; throws on any failure, leaving out as it was.
 proc ::lustersizer::tables::build {options} {
     set gridname [dict get $options grid]
     set grid [::lustersizer::grid::get $gridname]
@@ -126,7 +127,6 @@ proc ::lustersizer::tables::build {options} {
     file delete -force $work
     file mkdir $work
     set queue [jobs $grid $corners $split]
-    set total [llength $queue]
     set start [clock milliseconds]
     set pending [dict create]
     foreach job $queue {
@@ -135,10 +135,9 @@ proc ::lustersizer::tables::build {options} {
     set state [dict create running {} failed {} blocks {} outputs {} loads 0 \
         pending $pending times [dict create]]
     set ::lustersizer::tables::state $state
-    set ::lustersizer::tables::finished 0
     set ::lustersizer::tables::queue $queue
     set ::lustersizer::tables::context [dict create grid $grid work $work header $header \
-        start $start total $total jobs [dict get $options jobs]]
+        start $start jobs [dict get $options jobs]]
     launch
     while {![finished]} {
         vwait ::lustersizer::tables::tick

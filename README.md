@@ -5,7 +5,8 @@ extracted and signed-off baseband transimpedance amplifier `lstia` on SKY130 at 
 it writes the netlists, the ngspice benches and the Magic layout scripts, and hands the
 block to the sign-off tool `signoff`. So far: the OTA `lstia_ota` (the first cut, mended
 for the common mode and for start-up after extraction), emitted from the sizing file
-`specs/lstia_ota.sizing`. The spec file and the sizer come later; everything not built yet
+`specs/lstia_ota.sizing`, and the gm/ID tables the sizer is to read. The spec file and the
+sizer come later; everything not built yet
 stands in `signoff/pending`.
 
 ## Benches
@@ -35,6 +36,59 @@ with the default, some of the extracted cell's operating points at ff -40 C foun
 solution by gmin stepping and ngspice's transient fallback ran on or ended off them. Some
 still reach theirs only through that fallback, which signoff notes. Bench op measures ipd
 at the default gmin (lib/lustersizer/emit_benches.tcl, solver).
+
+## The gm/ID tables
+
+`make tables` (`tclsh bin/lustersizer tables`) builds the tables the sizer is to read:
+one ngspice process a process corner, each loading its section of the kit's combined
+`sky130.lib.spice` once and sweeping every device as its own instances, one instance a
+length, by `alter` and `option temp`. The typical corner's process also runs the noise
+points, and one more process on section tt_mm the Pelgrom pairs, so five corners cost six
+model loads. Jobs run side by side (`--jobs`, default the core count), each in a run folder
+of its own with one ngspice thread; the tables move into `build/tables/` only when every job
+has passed its checks, so a failed build leaves that folder as it was.
+
+| file | holds |
+|---|---|
+| `build/tables/CORNER.tsv` | device temp l vds vsb vgs id gm gds gmb cgg cgs cgd vth beyond, a row a point; per um of width for the currents, conductances and capacitances (the capacitances with the overlaps); voltages, id and vth signed as in SPICE |
+| `build/tables/noise.tsv` | the drain current noise at 5 MHz of single devices at VDS 0.5 V, VSB 0, at VGS 1.8 V, at each multiple of 5 S/A the curve reaches and at its top: gamma = S_id / (4 k T gm) and the 1/f part apart (typical corner, three temperatures, every length) |
+| `build/tables/mismatch.tsv` | A_vt and A_beta of each device from 40 pairs at W 5 um and L 0.5 and 2 um, seed 1 |
+
+| axis | points |
+|---|---|
+| device and L (um) | nfet_01v8, pfet_01v8, nfet_01v8_lvt at 0.15 0.25 0.5 1 1.5 2 4; pfet_01v8_lvt at 0.35 0.5 0.75 1 1.5 2 4; W 5 um, nf 1 |
+| temperature (C) | -40, 27, 125 |
+| VDS (V) | 0.1 0.2 0.5 0.9 1.3 1.6 |
+| VSB (V) | 0 0.2 0.4 0.6 0.8 1.0 1.2 |
+| VGS (V) | 0 to 1.8 in 10 mV steps |
+
+A row whose gm/ID exceeds q/kT is marked `beyond`, counted a device on the console, and
+never used. `tclsh bin/lustersizer lookup DEVICE CORNER TEMP L VDS VSB GMID` prints a
+device's ID/W, VGS, gm/gds, fT, Cgg/W and gamma (from the typical corner), interpolated
+linearly in temperature, L, VDS and VSB and along each curve's falling side in gm/ID;
+voltages go in as magnitudes. A request outside the tables, or a table that is missing,
+empty, truncated, garbled, swapped or built from another model file or corner, stops it
+with one line naming the file (exit 2). The rows have a fixed width, so a corner of 638,568
+rows (98 MB) loads without splitting its lines, and each curve is checked when a lookup
+first reads it.
+
+`make bench-tables` builds the five corners, then the typical corner with one ngspice
+process a length, and times a corner's load and 1,000 lookups. On this machine, held to two
+cores (`taskset -c 4,5 make bench-tables`, commit 5c27370 with the bench's own lines
+changed since):
+
+| figure | value |
+|---|---|
+| five corners and the Pelgrom run, 6 model loads | 88.3 s |
+| tt with one process a length, 7 model loads | 26.8 s |
+| ratio of the two | 0.303 |
+| load of tt.tsv and noise.tsv | 0.16 s |
+| 1,000 lookups at one temperature, on the table's lengths (the sizer's requests at one corner) | 0.68 s |
+| 1,000 lookups at any temperature and length in range | 2.60 s |
+
+CI does not build the full tables. The tests read the small tables in `tests/cases/tables/`,
+made by `tclsh bin/lustersizer tables --grid small --corners tt --out tests/cases/tables`,
+and build tables of their own on the full grid's axes for the lengths the circuit uses.
 
 ## Set-up
 
@@ -129,6 +183,8 @@ with that check on.
 | `make update-views` | a developer's step: copies `build/views/` over the committed `cells/`, `benches/`, `layout/` and `lef/`; CI never runs it |
 | `make clean` | removes `build/` |
 | `.ci/run` | what CI runs: one build, `make test`, then `signoff run` on that build, with each step's time |
+| `make tables` | the gm/ID, noise and Pelgrom tables into `build/tables/` (about 90 s on 2 cores) |
+| `make bench-tables` | the tables' benchmark (above); not a test |
 | `tclsh bin/lustersizer help` | the tool's own commands |
 | `studies/first_cut/run.sh DECK [CORNER TEMP ...]` | a schematic study deck of the first cut, at 15 corners unless corners are given (studies/first_cut/README.md); not a sign-off |
 | `signoff sim studies/start_up/study.toml pull --schematic` | the rail detectors' pull against the stage-1 tail current at the seven corners (ratios.pull_over_tail of the sizing) |
@@ -146,7 +202,7 @@ with that check on.
 | `layout/` | Magic Tcl layout scripts, generated | yes |
 | `lef/` | LEF written by Magic | yes |
 | `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `pending`; `first_cut_study.toml`, a study configuration CI never runs | yes |
-| `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl` | yes |
+| `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl`, and the small tables in `tests/cases/tables/`, made by the tool | yes |
 | `doc/` | `design_review.rst`: the design review's findings and what covers each | yes |
 | `studies/` | study decks and their second computations, not signed off (`first_cut/`, `common_mode/`, `start_up/`) | yes |
-| `build/` | everything built: views, GDS, extraction, run folders, the tests' scratch folders | no |
+| `build/` | everything built: views, GDS, extraction, the tables, run folders, the tests' scratch folders | no |
