@@ -19,6 +19,7 @@ if {[info exists env(LUSTERSIZER_TEST_RUN)]} {
 } else {
     set ::run [file join build tests run-[pid]]
 }
+file mkdir $::run
 
 # A fresh, empty scratch folder for this test file: RUN/FILE/NAME.
 proc scratch {name} {
