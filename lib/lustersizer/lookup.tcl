@@ -88,9 +88,11 @@ proc ::lustersizer::lookup::on_curve {path curve gmid what} {
     set y [lindex $ratios $i+1]
     set f [expr {$x == $y ? 0.0 : ($x - $gmid) / ($x - $y)}]
     set out {}
-    foreach column {vgs id gds cgg} log {0 1 1 0} {
-        set p [expr {abs([::lustersizer::table_file::value $path $curve $i $column])}]
-        set q [expr {abs([::lustersizer::table_file::value $path $curve [expr {$i + 1}] $column])}]
+    set here [::lustersizer::table_file::values $path $curve $i {vgs id gds cgg}]
+    set next [::lustersizer::table_file::values $path $curve [expr {$i + 1}] {vgs id gds cgg}]
+    foreach p $here q $next log {0 1 1 0} {
+        set p [expr {abs($p)}]
+        set q [expr {abs($q)}]
         if {$log} {
             set p [expr {log(max($p, 1e-300))}]
             set q [expr {log(max($q, 1e-300))}]

@@ -169,11 +169,11 @@ proc ::lustersizer::table_file::grid {path} {
     dict get $tables($path) grid
 }
 
-# One curve, checked: {fields gmid top falling start}. fields: the rows split into one flat
-# list, 15 a row; gmid: gm/ID of each row in the order of VGS, empty where beyond or id is
-# zero; top: the index where its falling side starts; falling: 1 when gm/ID never rises
-# again after it; start: the row's line index. Keys, VGS, id, gm and beyond are checked
-# for every row here; the other columns where a lookup uses them.
+# One curve, checked: {lines gmid top falling start}. lines: its rows; gmid: gm/ID of each
+# row in the order of VGS, empty where beyond or id is zero; top: the index where its
+# falling side starts; falling: 1 when gm/ID never rises again after it; start: the line
+# number before its first row. Width, key, VGS, id, gm and beyond are checked for every
+# row here, read at their fixed columns; the other fields where a lookup uses them.
 proc ::lustersizer::table_file::curve {path device temp l vds vsb} {
     variable tables
     variable curves
@@ -185,19 +185,28 @@ proc ::lustersizer::table_file::curve {path device temp l vds vsb} {
     if {![dict exists $table index $key]} {
         fail $path "holds no curve [string map {\t " "} $key]"
     }
-    set start [dict get $table index $key]
+    set row [dict get $table index $key]
     set sign [::lustersizer::grid::polarity $device]
     set n [::lustersizer::grid::vgs_points]
-    set width [llength $::lustersizer::grid::columns]
     set length [::lustersizer::grid::row_length]
     set base [dict get $table base]
-    set text [string range [dict get $table text] [expr {$base + $start * $length}] [expr {$base + ($start + $n) * $length - 2}]]
-    set fields [split $text "\t\n"]
-    set start [expr {[dict get $table first] + $start - 1}]
-    if {[llength $fields] != $n * $width} {
-        bad_line $path $start [split $text \n] $key $sign
+    set lines [split [string range [dict get $table text] [expr {$base + $row * $length}] \
+        [expr {$base + ($row + $n) * $length - 2}]] \n]
+    set start [expr {[dict get $table first] + $row - 1}]
+    if {[llength $lines] != $n} {
+        bad_line $path $start $lines $key $sign
     }
-    lassign [split $key \t] k0 k1 k2 k3 k4
+
+    # fixed columns: the key, VGS, id and gm, then beyond last
+    set width [expr {$length - 1}]
+    set last_key [expr {[string length $key] - 1}]
+    set vgs_from [expr {$last_key + 2}]
+    set vgs_to [expr {$vgs_from + [dict get $::lustersizer::grid::widths vgs] - 1}]
+    set number [dict get $::lustersizer::grid::widths number]
+    set id_from [expr {$vgs_to + 2}]
+    set id_to [expr {$id_from + $number - 1}]
+    set gm_from [expr {$id_to + 2}]
+    set gm_to [expr {$gm_from + $number - 1}]
     set vgs [vgs_list $sign]
     set bound [::lustersizer::grid::bound $temp]
     set gmid {}
@@ -205,10 +214,14 @@ proc ::lustersizer::table_file::curve {path device temp l vds vsb} {
     set best -1.0
     set i 0
     if {[catch {
-        foreach {a b c d e v id gm - - - - - - beyond} $fields {
-            if {$a ne $k0 || $b ne $k1 || $c ne $k2 || $d ne $k3 || $e ne $k4 || $v ne [lindex $vgs $i]} {
+        foreach line $lines {
+            if {[string length $line] != $width || [string range $line 0 $last_key] ne $key
+                    || [string range $line $vgs_from $vgs_to] ne [lindex $vgs $i]} {
                 error "row $i"
             }
+            set id [string range $line $id_from $id_to]
+            set gm [string range $line $gm_from $gm_to]
+            set beyond [string index $line end]
             set mag [expr {abs($id)}]
             set ratio [expr {$mag > 0 ? $gm / $mag : Inf}]
             if {($beyond ne "0" && $beyond ne "1") || ($ratio > $bound) != $beyond || (!$beyond && $id * $sign <= 0)} {
@@ -226,7 +239,7 @@ proc ::lustersizer::table_file::curve {path device temp l vds vsb} {
             incr i
         }
     }]} {
-        bad_line $path $start [split $text \n] $key $sign $temp
+        bad_line $path $start $lines $key $sign $temp
     }
     set falling 1
     set previous Inf
@@ -237,20 +250,21 @@ proc ::lustersizer::table_file::curve {path device temp l vds vsb} {
         }
         set previous $r
     }
-    set out [dict create fields $fields gmid $gmid top $top falling $falling start $start]
+    set out [dict create lines $lines gmid $gmid top $top falling $falling start $start]
     set curves($path,$key) $out
     return $out
 }
 
-# A number of a curve's row where a lookup uses it, checked.
-proc ::lustersizer::table_file::value {path curve row column} {
-    set width [llength $::lustersizer::grid::columns]
-    set index [lsearch -exact $::lustersizer::grid::columns $column]
-    set value [lindex [dict get $curve fields] [expr {$row * $width + $index}]]
-    if {![string is double -strict $value]} {
-        fail $path "line [expr {[dict get $curve start] + $row + 1}]: $column \"$value\" is not a number"
+# The numbers of a curve's row in the given columns, checked where a lookup uses them.
+proc ::lustersizer::table_file::values {path curve row columns} {
+    set fields [split [lindex [dict get $curve lines] $row] \t]
+    lmap column $columns {
+        set value [lindex $fields [lsearch -exact $::lustersizer::grid::columns $column]]
+        if {![string is double -strict $value]} {
+            fail $path "line [expr {[dict get $curve start] + $row + 1}]: $column \"$value\" is not a number"
+        }
+        set value
     }
-    return $value
 }
 
 proc ::lustersizer::table_file::vgs_list {sign} {
