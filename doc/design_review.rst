@@ -763,8 +763,8 @@ The gm/ID tables
 ----------------
 
 The tables (architecture, section 5) depart from the plan where the circuit or the kit
-asked for it. Figures come from `taskset -c 4,5 make bench-tables` (its tables) and
-`tclsh tests/tables_cover.test` at commit 5c27370.
+asked for it. Figures come from `taskset -c 4,5 make bench-tables` (its tables) at commit d01bb8b
+and `tclsh tests/tables_cover.test` at commit 5c27370.
 
 .. list-table:: Changes to the tables' plan and what covers each
    :header-rows: 1
@@ -779,7 +779,8 @@ asked for it. Figures come from `taskset -c 4,5 make bench-tables` (its tables) 
      - tests/tables_cover.test: every biased MOS looked up at the seven locked corners
    * - Rows of a fixed width, a curve found by its offset and checked when first read
      - Splitting a 98 MB corner into lines and fields took seconds; now a corner loads
-       in 0.16 s and 1,000 lookups at one temperature take 0.68 s
+       in 0.17 s and 1,000 lookups at one temperature take 0.60 s (README, the run at
+       commit d01bb8b)
      - `make bench-tables`; tests bad-truncated, bad-garbled-width, bad-garbled-number
    * - Polarity checked by the sign of the drain current, not of the threshold
      - pfet_01v8_lvt, L 0.35 um, at fs and 125 C, VDS 0.1 V: the model's threshold

@@ -73,18 +73,20 @@ rows (98 MB) loads without splitting its lines, and each curve is checked when a
 first reads it.
 
 `make bench-tables` builds the five corners, then the typical corner with one ngspice
-process a length, and times a corner's load and 1,000 lookups. On this machine, held to two
-cores (`taskset -c 4,5 make bench-tables`, commit 5c27370 with the bench's own lines
-changed since):
+process a length, and times a corner's load and 1,000 lookups drawn with a fixed seed. On
+this machine, held to two cores while other jobs ran on four more (`taskset -c 4,5 make
+bench-tables`, commit d01bb8b). The machine is noisy: a run under the same load at commit
+72440d8, before the rows were read at fixed columns, gave 1.23 s for load and lookups.
 
 | figure | value |
 |---|---|
-| five corners and the Pelgrom run, 6 model loads | 88.3 s |
-| tt with one process a length, 7 model loads | 26.8 s |
-| ratio of the two | 0.303 |
-| load of tt.tsv and noise.tsv | 0.16 s |
-| 1,000 lookups at one temperature, on the table's lengths (the sizer's requests at one corner) | 0.68 s |
-| 1,000 lookups at any temperature and length in range | 2.60 s |
+| five corners and the Pelgrom run, 6 model loads | 94.8 s |
+| tt with one process a length, 7 model loads | 32.8 s |
+| ratio of the two | 0.346 |
+| load of tt.tsv and noise.tsv | 0.17 s |
+| 1,000 lookups at one temperature, on the table's lengths (the sizer's requests at one corner) | 0.60 s |
+| load and those lookups | 0.77 s |
+| 1,000 lookups at any temperature and length in range | 1.96 s |
 
 CI does not build the full tables. The tests read the small tables in `tests/cases/tables/`,
 made by `tclsh bin/lustersizer tables --grid small --corners tt --out tests/cases/tables`,
