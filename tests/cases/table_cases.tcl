@@ -1,18 +1,10 @@
 # table_cases.tcl -- the tables of the table tests. tests/cases/tables/ holds the small
 # tables that `lustersizer tables --grid small --corners tt --out tests/cases/tables` made
 # (the tests check that the tool still makes them); the procedures below derive faulty and
-# synthetic tables from them in a test's scratch folder.
+# synthetic tables from them in a test's scratch folder. Sourced after tests/common.tcl.
 
 namespace eval ::table_cases {
     variable small tests/cases/tables
-}
-
-proc ::table_cases::read_text {path} {
-    set chan [open $path]
-    fconfigure $chan -translation binary
-    set text [read $chan]
-    close $chan
-    return $text
 }
 
 proc ::table_cases::write_text {path text} {
@@ -28,7 +20,7 @@ proc ::table_cases::folder {dir {text ""} {corner tt}} {
     variable small
     file mkdir $dir
     if {$text eq ""} {
-        set text [read_text [file join $small tt.tsv]]
+        set text [slurp [file join $small tt.tsv]]
     }
     write_text [file join $dir $corner.tsv] $text
     file copy -force [file join $small noise.tsv] [file join $dir noise.tsv]
@@ -39,7 +31,7 @@ proc ::table_cases::folder {dir {text ""} {corner tt}} {
 # column line and its newline.
 proc ::table_cases::parts {} {
     variable small
-    set text [read_text [file join $small tt.tsv]]
+    set text [slurp [file join $small tt.tsv]]
     set columns "\n[join $::lustersizer::grid::columns \t]\n"
     set at [expr {[string first $columns $text] + [string length $columns]}]
     list [string range $text 0 $at-1] [string range $text $at end]
