@@ -9,7 +9,7 @@ TOOLS  := tclsh ngspice magic netgen signoff
 # A word for the shell, in single quotes: no $, backquote or space of it is expanded.
 shell_quote = '$(subst ','\'',$(1))'
 
-.PHONY: all views gds signoff test update-views tables bench-tables clean
+.PHONY: all views gds signoff test update-views tables bench-tables crossings clean
 
 all: signoff
 
@@ -66,8 +66,8 @@ gds: views
 signoff: gds
 	signoff run signoff/lstia.toml
 
-# The README's test command.
-test: views
+# The README's test command; a test runs benches startup and ramp on the extracted layout.
+test: gds
 	tclsh tests/all.tcl
 
 # The kit's gm/ID, noise and Pelgrom tables, into build/tables/; one ngspice a corner.
@@ -77,6 +77,10 @@ tables:
 # A benchmark, not a test: the tables' build times, a corner's load and 1,000 lookups.
 bench-tables:
 	tclsh bin/lustersizer bench-tables
+
+# Outside CI: signoff sim at the crossing corners and at VDD 1.71 and 1.89 V, into build/crossings/.
+crossings: gds
+	tclsh bin/lustersizer crossings
 
 # A developer's step, never CI's: the built views over the committed ones.
 update-views: gds

@@ -118,8 +118,9 @@ added here the same way (see the last table).
      - Crossings outside CI before the corners close: ss -40 C and ff 125 C with the
        passives both low and both high, sf and fs at both ends, Rf = 7.5 kOhm; misses
        become rows or pending lines (architecture, section 1).
-     - Pending: ``make crossings`` and its report. The schematic runs of the first cut
-       kept the passives nominal, so no crossing has been run.
+     - ``make crossings`` (signoff/crossings.toml, twelve crossing corners, VDD 1.71 and
+       1.89 V, Rf 7.5 kOhm) and its table in studies/crossings/; findings 20, 22, 23, 31
+       and 34 below.
    * - 9
      - make test held the flow in a budget shorter than the flow; verify's 40 offset
        samples as separate runs cost minutes of CPU.
@@ -810,3 +811,155 @@ and `tclsh tests/tables_cover.test` at commit 5c27370.
      - Idle, they sit at the top of their gm/ID curves (m_dh_s at 38.7 S/A, sf_m40),
        above the curve of the next lower VSB and above the noise table's top at VSB 0
      - test cover-idle-sides: each carries under 5 % of its tail at every corner
+
+Crossings and supply tolerance
+------------------------------
+
+Findings 20, 22, 23, 31, 32 and 34 of the review of the mended block (shared design
+review), with what now covers each. Extracted figures come from `make crossings` and from
+`signoff run signoff/lstia.toml` at the commit that mends the circuit (studies/crossings/);
+schematic figures from scratch configurations of `signoff sim` on the same benches.
+
+.. list-table:: Findings 20, 22, 23, 31, 32 and 34
+   :header-rows: 1
+   :widths: 3 27 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Stage 1 inverts the common mode off the locked corners and off 1.8 V: a1cm_vv
+       -16.1 at fs 125 C passives low, -20.5 at fs_125 1.71 V.
+     - high
+     - The common-mode reference from a replica of the stage-1 stack, so that both
+       tails keep the same headroom at every corner and supply, and both input pairs
+       twice as wide (attempts 1 and 3 below).
+     - Project row stage1_cm_gain_supply (bench cm at 1.71 and 1.89 V, goal at least
+       0) in CI; run supply of `make crossings`; ratio a1cm_least of the sizing.
+   * - 22
+     - pm_cm 57.43 deg at ff_m40, 56.10 at ss -40 C passives low, 55.65 there at
+       1.71 V.
+     - medium
+     - CZ 26 x 26 um to 29 x 29 um (attempt 5).
+     - Row pm_cm at the locked corners; run supply of `make crossings` at every corner
+       and supply.
+   * - 23
+     - Bench startup cannot run off 1.8 V; the ramp copy voided the six-copy deck at fs
+       125 C passives low.
+     - medium
+     - Every waveform and range check from the supply's DC value; the ramp in bench
+       ramp of its own.
+     - tests/simcheck.test startup-low-supply (extracted, tt_27, 1.71 V); runs
+       crossing and low_supply of `make crossings`.
+   * - 31
+     - The worst common mode combines a crossing and the supply: fs 125 C passives low
+       at 1.71 V, a1cm_vv -48.45, cmfb_over_rf 2.85.
+     - high
+     - As finding 20, sized against the whole set of 57 cases.
+     - Run supply of `make crossings` (every corner at 1.71, 1.8 and 1.89 V); the least
+       a1cm_vv and cmfb_over_rf kept as ratios of the sizing (tests/crossings.test,
+       ratios-recorded).
+   * - 32
+     - The budget leaves the mismatch rows half the time they need.
+     - high
+     - The ramp copy out of bench startup (one deck of five copies, one of one); no
+       transient bench made dearer.
+     - The step times of `.ci/run` in README.md.
+   * - 34
+     - `make crossings` through `signoff run` cannot give a verdict.
+     - medium
+     - `make crossings` calls `signoff sim` with its own output folder, a folder a
+       run; Rf and Cf only on the benches that hold them.
+     - tests/crossings.test (a failed sim, a missing case and a blank value fail the
+       target).
+
+The mend, attempt by attempt. Before it (the circuit of commit 1442e05, extracted, bench cm
+then opening its loops through 10 MOhm and 1 F): a1cm_vv -83.6 at fs -40 C passives low and
+-52.4 at sf -40 C passives low, both at 1.71 V, where the output common mode had left the
+reference (0.594 and 0.942 V against 0.76 V); -48.42 at fs 125 C passives low, 1.71 V;
+pm_cm 0 at those two -40 C cases (positive feedback at 1 kHz) and 55.65 deg at ss -40 C
+passives low, 1.71 V. The stack of stage 1 (pfet tail, pfet_01v8_lvt pair, nfet_01v8_lvt
+pair, nfet tail) is too tall for a fixed reference at 0.444 VDD: at fs the nfet tail was
+left 0.02 to 0.16 V, at sf and ss -40 C the pfet tail 0.14 to 0.18 V. Attempts 1 to 4 are
+schematic runs at the worst cases; 5 and 6 also on the extracted layout.
+
+.. list-table:: Attempts on stage 1's common mode and the common-mode loop
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Change
+     - Measured
+   * - 1
+     - The reference ladder's middle tap replaced by a replica of the stage-1 stack: a
+       resistor, a diode-connected pfet_01v8_lvt, a diode-connected nfet_01v8_lvt and a
+       resistor from the enabled supply to the enabled ground; vcmref is the diodes'
+       common node, the middle of the stack's window, so that both tails get the same
+       headroom at every corner and supply. The ladder keeps vlo and vhi (vhi from 0.58
+       to 0.65 VDD, over the higher reference).
+     - Schematic, 8 corners x 3 supplies: the tails within 35 mV of each other at every
+       case; a1cm_vv -12.3 at ss -40 C passives low and -0.40 at sf -40 C passives low,
+       both 1.71 V, where both tails are left 0.15 to 0.19 V.
+   * - 2
+     - 1, and the feed-forward twice as heavy (m_cm_fp and m_cm_fn 8/1, m_cm_s 6/0.5, so
+       that the sense side's W/L stays the reference side's)
+     - a1cm_vv at least 64 at the five worst cases, but cmfb_over_rf down to 1.9 (fs
+       125 C passives low, 1.71 V) and the output common mode 27 mV off the reference.
+       Rejected.
+   * - 3
+     - 1, and both input pairs twice as wide (pfet 384/1, nfet 192/1; the replica with
+       them), so that each runs deeper in weak inversion on a lower gate voltage
+     - Schematic, all 57 cases: a1cm_vv at least 8.52, cmfb_over_rf at least 7.9, pm_dm
+       at least 74.1 deg; pm_cm 62.8 deg at ff_m40, 1.5 deg under the old circuit's
+       schematic there, which extraction took to 57.43.
+   * - 4
+     - 3, and the stage-1 tails at L 1 um
+     - The tails then mirror their L 0.5 um diodes at another ratio: the pfet tail fell
+       to 2 to 60 uA and the outputs rose to 1.13 to 1.49 V. Rejected.
+   * - 5
+     - 3, and CZ 29 x 29 um (26 x 26 um before); tried beside it, the CMFB sense
+       capacitors at 20 x 20 um in place of 16 x 16 um
+     - pm_cm at least 68.5 deg over the 57 schematic cases (the sense capacitors alone:
+       62.8, no change). Extracted, locked corners, 1.8 V: pm_cm 68.05 to 72.72 deg,
+       a1cm_vv 32.8 to 63.6, noise 3.35 to 5.14 nV/rtHz; but o1_lo_us 3.57 us at sf_m40
+       (goal 2 us): the higher vhi left the high-rail detector too weak.
+   * - 6
+     - 5, and the high-rail detector's tail four times as wide (m_dh_t 8/2) with its
+       bleeder (m_dh_b 4/1.5)
+     - Schematic, sf_m40: o1_lo_us 3.38 to 1.22 us. The tail alone let the detector's
+       diode sit 0.28 V under VDD at fs 125 C passives low (the detector half on); with
+       the bleeder 0.05 V. vhi at 0.70 VDD in its place left o1_lo_us at 3.7 us. Kept:
+       the figures of the final runs are in studies/crossings/README.md.
+
+.. list-table:: Bench changes found on the way, and what covers each
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Failing case without it
+     - Covered by
+   * - Bench cm in the TIA's network with every loop closed, its coefficients from two
+       AC runs (a common-mode current into the inputs, a voltage in series with the
+       sense ports)
+     - With the loops opened by 1 MH and 1 F, and then by 10 MOhm and 1 F, the operating
+       point left Newton's method at sf -40 C (1.89 V), tt -40 C and ff -40 C, and the
+       transient fallback could not settle those elements: minutes of CPU, or a1cm_vv
+       -0.013 from a state with the outputs at 0 V
+     - Second computation: 32.3 and 16.8 (a1cm_vv, cmfb_over_rf) at tt_27 on the old
+       circuit's schematic, against 31.93 and 16.80 from the opened loops
+   * - The output load's common node held by 1 GOhm in benches ac_ol and noise
+     - Floating, it sent the noise analysis's operating point at ff_m40 to the transient
+       fallback, which ended off it: vn_nv 42.07 nV/rtHz
+     - Row noise at the seven corners
+   * - Bench op's fallback 10 ms in steps of at most 1 us; a start from the rails whose
+       solution lies outside the rails counts 0 mA, and says so
+     - The default 10 us left a start at ss -40 C 4.4 % off in supply current (schematic);
+       at fs 125 C and 1.89 V every start converged to a state with vpark at -1.16 V (the
+       poly resistors' voltage coefficient), whose range check voided the run
+     - Goal dc_states at the locked corners; run supply of `make crossings`
+   * - Benches startup and ramp at 1.71 V, tt_27, on the extracted layout in make test
+     - On the schematic the EN edge kicks the CMFB pair's sources to -0.56 V (no wiring
+       capacitance holds them), which voids the run; extracted, it stays within range
+     - tests/simcheck.test startup-low-supply

@@ -431,10 +431,10 @@ set ::ls::devices {
     m_pd_nref {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {nref enb vss vss}}
     m_pd_st {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xbias_st enb vss vss}}
     m_tail_p {sky130_fd_pr__pfet_01v8 {w 6.25 l 0.5 nf 16 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xs1_tp pcm vdd vdd}}
-    m_in_p_p {sky130_fd_pr__pfet_01v8_lvt {w 12 l 1 nf 16 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1p inp xs1_tp vdd}}
-    m_in_p_n {sky130_fd_pr__pfet_01v8_lvt {w 12 l 1 nf 16 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1n inn xs1_tp vdd}}
-    m_in_n_p {sky130_fd_pr__nfet_01v8_lvt {w 12 l 1 nf 8 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1p inp xs1_tn vss}}
-    m_in_n_n {sky130_fd_pr__nfet_01v8_lvt {w 12 l 1 nf 8 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n inn xs1_tn vss}}
+    m_in_p_p {sky130_fd_pr__pfet_01v8_lvt {w 12 l 1 nf 32 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1p inp xs1_tp vdd}}
+    m_in_p_n {sky130_fd_pr__pfet_01v8_lvt {w 12 l 1 nf 32 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1n inn xs1_tp vdd}}
+    m_in_n_p {sky130_fd_pr__nfet_01v8_lvt {w 12 l 1 nf 16 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1p inp xs1_tn vss}}
+    m_in_n_n {sky130_fd_pr__nfet_01v8_lvt {w 12 l 1 nf 16 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n inn xs1_tn vss}}
     m_tail_n {sky130_fd_pr__nfet_01v8 {w 7.5 l 0.5 nf 16 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xs1_tn ncm vss vss}}
     r_sen_p {sky130_fd_pr__res_xhigh_po_0p35 {l 16 nx 1 snake 0 guard 1 viagb 100} res {cmsp xcm_vcms vss}}
     r_sen_n {sky130_fd_pr__res_xhigh_po_0p35 {l 16 nx 1 snake 0 guard 1 viagb 100} res {cmsn xcm_vcms vss}}
@@ -454,11 +454,15 @@ set ::ls::devices {
     m_pd_pcm {sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {pcm en vdd vdd}}
     m_pd_ncmr {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_ncmr enb vss vss}}
     m_rf_sp {sky130_fd_pr__pfet_01v8 {w 4 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_rft enb vdd vdd}}
-    r_rf_1 {sky130_fd_pr__res_xhigh_po_1p41 {l 14.1 nx 3 snake 0 guard 1 viagb 100} res {xcm_rft xcm_vhi vss}}
-    r_rf_2 {sky130_fd_pr__res_xhigh_po_1p41 {l 14.1 nx 1 snake 0 guard 1 viagb 100} res {xcm_vhi xcm_vcmref vss}}
-    r_rf_3 {sky130_fd_pr__res_xhigh_po_1p41 {l 14.1 nx 1 snake 0 guard 1 viagb 100} res {xcm_vcmref xcm_vlo vss}}
+    r_rf_1 {sky130_fd_pr__res_xhigh_po_1p41 {l 17.75 nx 2 snake 0 guard 1 viagb 100} res {xcm_rft xcm_vhi vss}}
+    r_rf_2 {sky130_fd_pr__res_xhigh_po_1p41 {l 17.5 nx 1 snake 0 guard 1 viagb 100} res {xcm_vhi xcm_vmid vss}}
+    r_rf_3 {sky130_fd_pr__res_xhigh_po_1p41 {l 17.5 nx 1 snake 0 guard 1 viagb 100} res {xcm_vmid xcm_vlo vss}}
     r_rf_4 {sky130_fd_pr__res_xhigh_po_1p41 {l 15.5 nx 2 snake 0 guard 1 viagb 100} res {xcm_vlo xcm_rfb vss}}
     m_rf_sn {sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_rfb en vss vss}}
+    r_vr_p {sky130_fd_pr__res_xhigh_po_0p35 {l 7 nx 1 snake 0 guard 1 viagb 100} res {xcm_rft xcm_vrp vss}}
+    m_vr_p {sky130_fd_pr__pfet_01v8_lvt {w 14 l 1 nf 4 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_vcmref xcm_vcmref xcm_vrp vdd}}
+    m_vr_n {sky130_fd_pr__nfet_01v8_lvt {w 14 l 1 nf 2 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_vcmref xcm_vcmref xcm_vrn vss}}
+    r_vr_n {sky130_fd_pr__res_xhigh_po_0p35 {l 7 nx 1 snake 0 guard 1 viagb 100} res {xcm_vrn xcm_rfb vss}}
     r_dv_1 {sky130_fd_pr__res_xhigh_po_0p35 {l 17.9908 nx 109 snake 0 guard 1 viagb 100} res {vdd xcm_vpark vss}}
     r_dv_2 {sky130_fd_pr__res_xhigh_po_0p35 {l 17.8182 nx 88 snake 0 guard 1 viagb 100} res {xcm_vpark vss vss}}
     m_dl_t {sky130_fd_pr__pfet_01v8 {w 5 l 1 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_tdl pref vdd vdd}}
@@ -469,13 +473,13 @@ set ::ls::devices {
     m_dl_n {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n xcm_dl vss vss}}
     m_dl_c {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_ncmr xcm_dl vss vss}}
     m_dl_b {sky130_fd_pr__nfet_01v8 {w 1 l 6 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl nref vss vss}}
-    m_dh_t {sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_tdh nref vss vss}}
+    m_dh_t {sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_tdh nref vss vss}}
     m_dh_s {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dh xcm_vcms xcm_tdh vss}}
     m_dh_r {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {vdd xcm_vhi xcm_tdh vss}}
     m_dh_ld {sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh xcm_dh vdd vdd}}
     m_dh_p {sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1p xcm_dh vdd vdd}}
     m_dh_n {sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1n xcm_dh vdd vdd}}
-    m_dh_b {sky130_fd_pr__pfet_01v8 {w 1 l 1.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh pref vdd vdd}}
+    m_dh_b {sky130_fd_pr__pfet_01v8 {w 4 l 1.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh pref vdd vdd}}
     m_pd_dl {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl enb vss vss}}
     m_pd_dh {sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh en vdd vdd}}
     m_pd_park {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_vcms enb xcm_vpark vss}}
@@ -484,16 +488,16 @@ set ::ls::devices {
     xs2p_m_cs {sky130_fd_pr__nfet_01v8 {w 6 l 0.5 nf 10 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {outp o1p vss vss}}
     xs2p_m_src {sky130_fd_pr__pfet_01v8 {w 2.5 l 0.5 nf 14 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {outp pb2 vdd vdd}}
     xs2p_r_z {sky130_fd_pr__res_high_po_0p35 {l 1 nx 1 snake 0 guard 1 viagb 100} res {o1p xs2p_z vss}}
-    xs2p_c_z {sky130_fd_pr__cap_mim_m3_1 {w 26 l 26} cap {xs2p_z outp}}
+    xs2p_c_z {sky130_fd_pr__cap_mim_m3_1 {w 29 l 29} cap {xs2p_z outp}}
     xs2p_m_pd_o1 {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1p enb vss vss}}
     xs2n_m_cs {sky130_fd_pr__nfet_01v8 {w 6 l 0.5 nf 10 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {outn o1n vss vss}}
     xs2n_m_src {sky130_fd_pr__pfet_01v8 {w 2.5 l 0.5 nf 14 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {outn pb2 vdd vdd}}
     xs2n_r_z {sky130_fd_pr__res_high_po_0p35 {l 1 nx 1 snake 0 guard 1 viagb 100} res {o1n xs2n_z vss}}
-    xs2n_c_z {sky130_fd_pr__cap_mim_m3_1 {w 26 l 26} cap {xs2n_z outn}}
+    xs2n_c_z {sky130_fd_pr__cap_mim_m3_1 {w 29 l 29} cap {xs2n_z outn}}
     xs2n_m_pd_o1 {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n enb vss vss}}
 }
-set ::ls::prow {left {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p} core {m_in_p_p m_tail_p m_in_p_n} right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_s m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp}}
-set ::ls::nrow {left {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1} core {m_in_n_p m_tail_n m_in_n_n} right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_s m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2}}
+set ::ls::prow {left {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p} core {m_in_p_p m_tail_p m_in_p_n} right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_s m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp m_vr_p}}
+set ::ls::nrow {left {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1 r_vr_p} core {m_in_n_p m_tail_n m_in_n_n} right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_s m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2 m_vr_n r_vr_n}}
 # ports of the top cell, in the netlist's order, each labelled on metal
 set ::ls::ports {vdd vss en inp inn outp outn cmsp cmsn}
 

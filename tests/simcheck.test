@@ -185,4 +185,29 @@ test deck-no-kit {no PDK_ROOT: the deck cannot be made} -setup {
     set env(PDK_ROOT) $keep
 } -returnCodes error -result {PDK_ROOT is not set}
 
+# Benches startup and ramp at tt 27 C with the supply 5 % low, on the extracted layout of
+# build/gds (make test builds it): every waveform follows {vdd}, so each start is timed,
+# under 2 us, rather than read as the window's 4 us. On the schematic the EN edge kicks the
+# CMFB pair's sources below -0.5 V (no wiring capacitance holds them), which voids the run.
+test startup-low-supply {benches startup and ramp at 1.71 V: every start under 2 us} -body {
+    if {![file exists build/gds/lstia_ota.gds]} {
+        error "build/gds/lstia_ota.gds is missing (make test builds it)"
+    }
+    set out [file normalize [scratch low-supply]]
+    lassign [run_in $::root {} signoff sim signoff/lstia.toml startup ramp --corner tt_27 \
+        --at vdd=1.71 --out $out -j 2] code stdout stderr
+    if {$code} {
+        error "signoff sim exited $code: [string trim $stdout$stderr]"
+    }
+    set values {}
+    foreach line [lrange [split [string trim [slurp [file join $out spec values.csv]]] \n] 1 end] {
+        lassign [split $line ,] row where value
+        dict set values $row [list $where $value]
+    }
+    lmap row {startup startup_out_lo startup_out_hi startup_o1_lo startup_o1_hi startup_ramp} {
+        lassign [dict get $values $row] where value
+        list $row $where [expr {$value < 2}]
+    }
+} -result {{startup {tt_27 vdd=1.71} 1} {startup_out_lo {tt_27 vdd=1.71} 1} {startup_out_hi {tt_27 vdd=1.71} 1} {startup_o1_lo {tt_27 vdd=1.71} 1} {startup_o1_hi {tt_27 vdd=1.71} 1} {startup_ramp {tt_27 vdd=1.71} 1}}
+
 cleanupTests

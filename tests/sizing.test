@@ -99,7 +99,7 @@ test line-limit {a limit names the line of the device} -body {
 test reader-values {the reader gives numbers as doubles and counts as integers} -body {
     set sizing [::lustersizer::sizing::read specs/lstia_ota.sizing]
     list [dict get $sizing vdd] [dict get $sizing devices m_cs] [dict get $sizing passives c_z]
-} -result {1.8 {type nfet_01v8 w 60.0 l 0.5 nf 10 count 1} {type cap_mim_m3_1 w 26.0 l 26.0 count 1}}
+} -result {1.8 {type nfet_01v8 w 60.0 l 0.5 nf 10 count 1} {type cap_mim_m3_1 w 29.0 l 29.0 count 1}}
 
 test reader-not-sourced {a command in the sizing file is data, never run} -body {
     set path [file join [scratch source] evil.sizing]

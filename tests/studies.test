@@ -1,14 +1,15 @@
-# studies.test -- studies/start_up/read_raw.tcl, the second reading of bench startup, on
-# made-up run folders: an ASCII raw file of the six starts (the common mode a ramp from
+# studies.test -- studies/start_up/read_raw.tcl, the second reading of benches startup and
+# ramp, on made-up run folders: an ASCII raw file of the starts (the common mode a ramp from
 # 0.9 V that enters 1 % of 0.8 V 0.92 us after its start, the differential output 0) and a
 # log with the bench's figures.
 source [file join [file dirname [info script]] common.tcl]
 
-# Writes a run folder DIR: points every 10 ns from 0 to 5 us; each start's ramp begins at
-# its event time (1 us for startup and ramp, 0 for the releases). FIGURES: the log's
-# figures of the starts, name -> us; DROP: lines of the raw file left off at its end.
-proc raw_folder {dir figures {drop 0}} {
-    set starts $::lustersizer::emit_benches::starts
+# Writes a run folder DIR of BENCH (startup or ramp): points every 10 ns from 0 to 5 us;
+# each start's ramp begins at its event time (1 us for startup and ramp, 0 for the
+# releases). FIGURES: the log's figures of the starts, name -> us; DROP: lines of the raw
+# file left off at its end.
+proc raw_folder {dir figures {drop 0} {bench startup}} {
+    set starts [::lustersizer::emit_benches::raw_starts $bench]
     set names {}
     dict for {name c} $starts { lappend names cm_$name dm_$name }
     set npts 501
@@ -26,7 +27,7 @@ proc raw_folder {dir figures {drop 0}} {
             lappend lines "\t[expr {0.9 - 0.1 * $x}]" "\t0"
         }
     }
-    set f [open [file join $dir startup.raw] w]
+    set f [open [file join $dir $bench.raw] w]
     puts $f [join [lrange $lines 0 end-$drop] \n]
     close $f
     set log [list "vocm_on_v = 8.0e-01" "vdm_on_mv = 0"]
@@ -40,7 +41,7 @@ proc read_raw {dir} {
     run_in $::root {} [info nameofexecutable] studies/start_up/read_raw.tcl $dir
 }
 
-set ::good {startup 0.92 ramp 0.92 out_lo 0.92 out_hi 0.92 o1_lo 0.92 o1_hi 0.92}
+set ::good {startup 0.92 out_lo 0.92 out_hi 0.92 o1_lo 0.92 o1_hi 0.92}
 
 test raw-agrees {figures that the waveforms bear out: exit 0, each within a step} -body {
     set dir [scratch agrees]
@@ -48,7 +49,28 @@ test raw-agrees {figures that the waveforms bear out: exit 0, each within a step
     lassign [read_raw $dir] code out
     set near [lmap {- v} [regexp -all -inline {raw (\S+) us} $out] { expr {abs($v - 0.92) <= 0.01} }]
     list $code $near
-} -result {0 {1 1 1 1 1 1}}
+} -result {0 {1 1 1 1 1}}
+
+test raw-ramp {a run of bench ramp, its one start borne out: exit 0} -body {
+    set dir [scratch ramp]
+    raw_folder $dir {ramp 0.92} 0 ramp
+    lassign [read_raw $dir] code out
+    list $code [regexp {^ramp +bench 0.9200 us +raw 0.9(1|2)\d\d us} $out]
+} -result {0 1}
+
+test raw-ramp-disagrees {bench ramp's figure 10 % off: exit 1} -body {
+    set dir [scratch ramp_disagrees]
+    raw_folder $dir {ramp 1.012} 0 ramp
+    lindex [read_raw $dir] 0
+} -result 1
+
+test raw-both {a folder with both raw files: exit 2} -body {
+    set dir [scratch both]
+    raw_folder $dir $::good
+    raw_folder $dir {ramp 0.92} 0 ramp
+    lassign [read_raw $dir] code out err
+    list $code [string match "*not one of*" $err]
+} -result {2 1}
 
 test raw-disagrees {a figure 10 % off (1.012 us): exit 1} -body {
     set dir [scratch disagrees]
@@ -79,9 +101,9 @@ test raw-no-log {no run.log: exit 2} -body {
 
 test raw-figure-missing {a start's figure missing from the log: exit 2} -body {
     set dir [scratch nofigure]
-    raw_folder $dir [dict remove $::good ramp]
+    raw_folder $dir [dict remove $::good o1_hi]
     lassign [read_raw $dir] code out err
-    list $code [string match "*ramp_us*" $err]
+    list $code [string match "*o1_hi_us*" $err]
 } -result {2 1}
 
 cleanupTests

@@ -250,6 +250,14 @@ proc operating_points {} {
 
 # gate above both channel ends by less than 0.1 V (ngspice's signs: positive turns either
 # polarity on), or the channel across less than 0.1 V
+# VSB from ngspice's vbs. A device whose source is tied to its bulk reads a few uV below 0
+# (the drop on the model's source resistance, -1.3 uV on the nfet tail at sf_m40); within
+# 1 mV that is 0. Anything lower is a bias the tables do not hold, and stays as it is.
+proc vsb_of {vbs} {
+    set vsb [expr {-$vbs}]
+    expr {$vsb < 0 && $vsb > -1e-3 ? 0.0 : $vsb}
+}
+
 proc off_or_triode {vgs vds} {
     expr {max($vgs, $vgs - $vds) < 0.1 || abs($vds) < 0.1}
 }
@@ -362,7 +370,7 @@ test tables-cover-long {the long biased devices are looked up without an error a
             }
             lassign [dict get $points $corner [dict get $m name]] vgs vds vbs id gm
             if {[catch {::lustersizer::lookup::point $dir [dict get $info process] [dict get $m type] [dict get $info temp] \
-                    [dict get $m l] $vds [expr {-$vbs}] [expr {$gm / abs($id)}]} message]} {
+                    [dict get $m l] $vds [vsb_of $vbs] [expr {$gm / abs($id)}]} message]} {
                 lappend failures "[dict get $m name] at $corner: $message"
             }
         }
@@ -425,8 +433,7 @@ test cover-lookup {every other MOS is looked up at its bias at every locked corn
                 continue
             }
 
-            # no clamp: a VSB below 0 is a bias the tables do not hold
-            set vsb [expr {-$vbs}]
+            set vsb [vsb_of $vbs]
             set gmid [expr {$gm / abs($id)}]
             lappend ranges [list $vds $vsb $gmid]
             if {![dict exists $full devices $type]} {

@@ -13,13 +13,22 @@ proc ::lustersizer::emit_benches::views {sizing sizingpath} {
         benches/loop.sp  [loop "* loop: differential and common-mode loop gain of the TIA; $from" $sizing] \
         benches/cm.sp    [cm "* cm: signed common-mode gain of stage 1 and the two common-mode loops; $from" $sizing] \
         benches/noise.sp [noise "* noise: input-referred spot noise at 5 MHz; $from" $sizing] \
-        benches/startup.sp [startup "* startup: start-up from an EN edge, a VDD ramp and releases from the rails; $from" $sizing] \
+        benches/startup.sp [startup "* startup: start-up from an EN edge and releases from the rails; $from" $sizing] \
+        benches/ramp.sp  [ramp "* ramp: start-up after a VDD ramp with EN tied high; $from" $sizing] \
         benches/burst.sp [burst "* burst: start-up in each of 20 EN cycles, 5 us on and 5 us off; $from" $sizing]]
 }
 
 # The TIA's network, as bench elements until lstia_fb is drawn (its pending row says so):
 # Rf and Cf from each output to the opposite input, Cs on each input, CL on each output.
-variable ::lustersizer::emit_benches::tia {rf 4k cf 2.2p cs 5p cl 1p}
+# Rf and Cf are deck parameters, so that a run can set them (`signoff sim --at rf=7.5k`).
+variable ::lustersizer::emit_benches::tia {rf {{rf}} cf {{cf}} cs 5p cl 1p}
+variable ::lustersizer::emit_benches::tia_params {rf 4k cf 2.2p}
+
+# The .param line of the parameters NAMES of the TIA's network.
+proc ::lustersizer::emit_benches::params {{names {rf cf}}} {
+    variable tia_params
+    return ".param [join [lmap n $names {string cat $n = [dict get $tia_params $n]}]]"
+}
 
 # Where the solver starts the stage-1 outputs: near the stage-2 gate voltage. A start
 # point only (a .nodeset), which ngspice leaves once it converges.
@@ -43,7 +52,7 @@ proc ::lustersizer::emit_benches::dut {sizing inst nets {vdd vdd} {en en} {start
     variable o1_start
     set top $::lustersizer::topology::top
     set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
-    set pref [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] - 1.15}]]]
+    set pref "{vdd-1.15}"
     set out [list "$inst $vdd 0 $en $nets $top"]
     if {$start} {
         lappend out \
@@ -69,11 +78,11 @@ variable ::lustersizer::emit_benches::watched {
 # Control lines that void the run (an error line) when one of the watched nodes of the copy
 # INST, whose port nets end in SUF, lies beyond MARGIN volts outside the rails: after an
 # operating point (KIND op, the node's value), or over a transient (KIND tran, its largest
-# and least value).
+# and least value). The upper rail is the DC value of the deck's source vdd, so the bounds
+# follow a run at another supply.
 proc ::lustersizer::emit_benches::bounds_check {sizing inst suf kind margin} {
     variable watched
-    set hi [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] + $margin}]]]
-    set lo [::lustersizer::sizing::fmt [expr {-$margin}]]
+    set m [::lustersizer::sizing::fmt $margin]
     set nodes [lmap n $watched {
         expr {[string match xdut.* $n] ? "$inst[string range $n 4 end]" : "$n$suf"}
     }]
@@ -83,13 +92,36 @@ proc ::lustersizer::emit_benches::bounds_check {sizing inst suf kind margin} {
         lassign [list "vecmax(v(\$node))" "vecmin(v(\$node))" "transient" "rises above" "falls below"] top bottom what above below
     }
     return [list \
+        "let rng_hi = @vdd\[dc\] + $m" \
+        "let rng_lo = -$m" \
         "foreach node [join $nodes]" \
-        "if $top > $hi" \
-        "echo \"Error: $what: node \$node $above $hi V\"" \
+        "if $top > rng_hi" \
+        "echo \"Error: $what: node \$node $above \$&rng_hi V\"" \
         "end" \
-        "if $bottom < $lo" \
-        "echo \"Error: $what: node \$node $below $lo V\"" \
+        "if $bottom < rng_lo" \
+        "echo \"Error: $what: node \$node $below \$&rng_lo V\"" \
         "end" \
+        "end"]
+}
+
+# After an operating point of bench op's one-DC-state check started from the rails, START:
+# where a watched node lies more than 0.1 V outside the rails, a solution no circuit reaches
+# (the poly resistors' voltage coefficient), st_out is 1 and an echo line says so; the
+# start's supply current then counts as 0, which puts dc_spread_pct at 100 % or more and
+# fails its goal with a number where the range check would void the whole run.
+proc ::lustersizer::emit_benches::start_check {sizing start} {
+    variable watched
+    return [list \
+        "let rng_hi = @vdd\[dc\] + 0.1" \
+        "let rng_lo = -0.1" \
+        "let st_out = 0" \
+        "foreach node [join $watched]" \
+        "if v(\$node) > rng_hi or v(\$node) < rng_lo" \
+        "let st_out = 1" \
+        "end" \
+        "end" \
+        "if st_out > 0" \
+        "echo \"start $start: a watched node lies more than 0.1 V outside the rails; its supply current counts as 0\"" \
         "end"]
 }
 
@@ -117,6 +149,14 @@ proc ::lustersizer::emit_benches::solver {} {
         "option gmin=1e-10"]
 }
 
+# Control lines of bench op's starts from the rails: where Newton's method, gmin and source
+# stepping miss, ngspice's transient fallback runs 10 ms in steps of at most 1 us (its
+# default, 10 us in 100 ns steps, left a start at ss -40 C 4.4 % off in supply current, a
+# state still moving, read as a second DC state; 10 ms settles it within 0.06 %).
+proc ::lustersizer::emit_benches::settled_fallback {} {
+    return [list "optran 1 1 1 1u 10m 0"]
+}
+
 # The one-DC-state check of bench op: starting points with the outputs (and the inputs,
 # through Rf, and the sensed common mode) and the stage-1 outputs at the rails, LO or HI.
 variable ::lustersizer::emit_benches::dc_starts {
@@ -131,7 +171,7 @@ variable ::lustersizer::emit_benches::dc_starts {
 # or {parameter}), the bias and reference nodes at their running values.
 proc ::lustersizer::emit_benches::start_nodesets {sizing inst suf out o1} {
     set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
-    set pref [::lustersizer::sizing::fmt [format %.3f [expr {[dict get $sizing vdd] - 1.15}]]]
+    set pref "{vdd-1.15}"
     set ports [lmap n {inp inn outp outn} {string cat $n $suf}]
     return [list \
         ".nodeset [join [lmap n $ports {string cat "v($n)=$out"}]] v($inst.o1p)=$o1 v($inst.o1n)=$o1 v($inst.xcm.vcms)=$out" \
@@ -165,6 +205,7 @@ proc ::lustersizer::emit_benches::op {title sizing} {
     set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
     set out [list $title \
         ".param vdd=$supply" \
+        [params rf] \
         "vdd vdd 0 {vdd}" \
         "ven en 0 {vdd}" \
         {*}[dut $sizing xdut {inp inn outp outn outp outn} vdd en 0] \
@@ -173,10 +214,11 @@ proc ::lustersizer::emit_benches::op {title sizing} {
         ".param out_start=$vcm o1_start=$o1_start" \
         {*}[start_nodesets $sizing xdut "" "{out_start}" "{o1_start}"] \
         "* the TIA's feedback resistors, each output back to the opposite input" \
-        "rfp outp inn 4k" \
-        "rfn outn inp 4k" \
+        "rfp outp inn {rf}" \
+        "rfn outn inp {rf}" \
         ".control" \
         {*}[solver] \
+        {*}[settled_fallback] \
         "op" \
         {*}[range_check $sizing] \
         "let idd_ma = -i(vdd)*1e3" \
@@ -193,16 +235,18 @@ proc ::lustersizer::emit_benches::op {title sizing} {
         "let ipd_na = -i(vdd)*1e9" \
         "print ipd_na"]
     dict for {name s} $dc_starts {
-        set v [dict map {k x} $s { expr {$x eq "lo" ? 0 : $supply} }]
+        set v [dict map {k x} $s { expr {$x eq "lo" ? 0 : "\$&sup"} }]
         lappend out \
-            "* start $name: outputs at [dict get $v out] V, stage-1 outputs at [dict get $v o1] V, EN high" \
+            "* start $name: outputs at [expr {[dict get $s out] eq "lo" ? "0 V" : "the supply"}], stage-1 outputs at [expr {[dict get $s o1] eq "lo" ? "0 V" : "the supply"}], EN high" \
+            "let sup = @vdd\[dc\]" \
             "alterparam out_start=[dict get $v out]" \
             "alterparam o1_start=[dict get $v o1]" \
             "reset" \
             {*}[solver] \
+            {*}[settled_fallback] \
             "op" \
-            {*}[range_check $sizing] \
-            "let idd_${name}_ma = -i(vdd)*1e3" \
+            {*}[start_check $sizing $name] \
+            "let idd_${name}_ma = -i(vdd)*1e3*(1 - st_out)" \
             "print idd_${name}_ma" \
             "set p_$name = \$curplot"
     }
@@ -217,17 +261,32 @@ proc ::lustersizer::emit_benches::op {title sizing} {
 }
 
 # The specification's load on the outputs, and the DC loop from each output to the
-# opposite input, closed through large inductors and open for AC (ac_ol, cm, noise).
-proc ::lustersizer::emit_benches::open_loop {} {
-    return [list \
-        "* the specification's load: 4 kOhm from each output to the output common mode, 1 pF to ground" \
-        "rlp outp ocm 4k" \
-        "rln outn ocm 4k" \
+# opposite input, closed for DC and open for AC (ac_ol, cm, noise). LOAD: the resistor from
+# each output to the output common mode (bench noise takes Rf's {rf}). CLOSURE: inductor
+# (1 MH) or resistor (10 MOhm, which carries no DC current into the gates).
+proc ::lustersizer::emit_benches::open_loop {{load 4k} {closure inductor}} {
+    set what [expr {$load eq "4k" ? "the specification's load: 4 kOhm" : "Rf as the load: $load"}]
+    set out [list \
+        "* $what from each output to the output common mode, 1 pF to ground" \
+        "rlp outp ocm $load" \
+        "rln outn ocm $load" \
+        "* 1 GOhm holds the common node at DC: left floating, it sent the noise analysis's operating" \
+        "* point at ff -40 C to ngspice's transient fallback, which ended off it (vn_nv 42 nV/rtHz)" \
+        "rocm ocm 0 1e9" \
         "clp outp 0 1p" \
-        "cln outn 0 1p" \
-        "* DC loop closed through large inductors, open for AC" \
-        "lfp outp inn 1e6" \
-        "lfn outn inp 1e6"]
+        "cln outn 0 1p"]
+    if {$closure eq "inductor"} {
+        lappend out \
+            "* DC loop closed through large inductors, open for AC" \
+            "lfp outp inn 1e6" \
+            "lfn outn inp 1e6"
+    } else {
+        lappend out \
+            "* DC loop closed through large resistors, open for AC against the drives' 1 F" \
+            "rdp outp inn 1e7" \
+            "rdn outn inp 1e7"
+    }
+    return $out
 }
 
 proc ::lustersizer::emit_benches::ac_ol {title sizing} {
@@ -324,7 +383,7 @@ proc ::lustersizer::emit_benches::crossover {vec margin fu sign} {
 # taken with the drive's sign. The AC drives are set with alter, never with reset, so that
 # every AC run starts its operating point from the op's.
 proc ::lustersizer::emit_benches::loop {title sizing} {
-    set out [list $title {*}[common $sizing {xop xon} {outp outn}]]
+    set out [list $title [params] {*}[common $sizing {xop xon} {outp outn}]]
     lappend out \
         "* probes between the OTA outputs (xop, xon) and all they drive; the control block sets" \
         "* their AC drives" \
@@ -368,61 +427,70 @@ proc ::lustersizer::emit_benches::loop {title sizing} {
     return "[join $out \n]\n"
 }
 
-# Stage 1's common-mode gain and the two common-mode loops, at 10 Hz with the DC loops
-# closed through large inductors and opened for AC by large capacitors:
-# - a1cm_vv: d(stage-1 output CM)/d(input CM), signed. Held: the sense ports at their
-#   operating point (AC), so the CMFB loop is open; the outputs reach the inputs only at DC.
-#   Not held: the feed-forward from the inputs into the CMFB, which is part of stage 1.
-# - rf_loop_vv: the loop through Rf, -d(output CM)/d(input CM) with the sense ports held
-#   (at DC Rf returns the output CM to the inputs whole); positive = negative feedback.
-# - cmfb_loop_vv: the CMFB loop, -d(output CM)/d(sense CM) with the inputs held.
+# Stage 1's common-mode gain and the two common-mode loops, at 10 Hz, in the TIA's network
+# with every loop closed, so that the operating point is the TIA's own. Two AC runs excite
+# the common mode: a current into both inputs, then a voltage in series with both sense
+# ports. Stage 1 and the OTA are linear in the input CM (in) and the sensed CM (sn) there:
+# o1 = a1cm in + b sn and out = c in + d sn, so the two runs' four responses give each
+# coefficient (Cramer's rule). With the loops opened by 1 MH inductors and 1 F capacitors
+# in place of this, the operating point left Newton's method at ff and sf -40 C, and
+# ngspice's transient fallback could not settle those elements.
+# - a1cm_vv: d(stage-1 output CM)/d(input CM) with the sense held, signed; the feed-forward
+#   from the inputs into the CMFB is part of stage 1.
+# - rf_loop_vv: the loop through Rf, -c; positive = negative feedback.
+# - cmfb_loop_vv: the CMFB loop, -d.
 # - cmfb_over_rf: |cmfb_loop_vv| / |rf_loop_vv|, how far the CMFB loop dominates.
 proc ::lustersizer::emit_benches::cm {title sizing} {
-    set out [list $title {*}[common $sizing {outp outn} {snp snn}]]
+    set out [list $title [params] {*}[common $sizing {outp outn} {snp snn}]]
     lappend out \
-        {*}[open_loop] \
-        "* and the sense ports fed from the outputs through large inductors" \
-        "lsp outp snp 1e6" \
-        "lsn outn snn 1e6" \
-        "* AC: the inputs and the sense ports each driven or held through large capacitors; the" \
-        "* control block sets the drives with alter, never with reset" \
-        "cip vic inp 1" \
-        "cin vic inn 1" \
-        "vic vic 0 dc 0 ac 0" \
-        "csp vsc snp 1" \
-        "csn vsc snn 1" \
-        "vsc vsc 0 dc 0 ac 0" \
+        {*}[network] \
+        "* the excitations, set by the control block: a current into both inputs, and a voltage" \
+        "* in series with both sense ports" \
+        "iip 0 inp dc 0 ac 0" \
+        "iin 0 inn dc 0 ac 0" \
+        "vsp snp outp dc 0 ac 0" \
+        "vsn snn outn dc 0 ac 0" \
         ".control" \
         {*}[solver] \
         "op" \
         {*}[range_check $sizing] \
-        "* inputs driven, sense ports held" \
-        "alter @vic\[acmag\]=1" \
-        "alter @vsc\[acmag\]=0" \
+        "* run a: the input current" \
+        "alter @iip\[acmag\]=1e-6" \
+        "alter @iin\[acmag\]=1e-6" \
         "ac lin 1 10 10" \
-        "let a1cm_vv = real((v(xdut.o1p) + v(xdut.o1n))/2)" \
-        "let rf_loop_vv = -real((v(outp) + v(outn))/2)" \
-        "print a1cm_vv rf_loop_vv" \
-        "set p_in = \$curplot" \
-        "* sense ports driven, inputs held" \
-        "alter @vic\[acmag\]=0" \
-        "alter @vsc\[acmag\]=1" \
+        "let in_a = (v(inp) + v(inn))/2" \
+        "let sn_a = (v(snp) + v(snn))/2" \
+        "let o1_a = (v(xdut.o1p) + v(xdut.o1n))/2" \
+        "let out_a = (v(outp) + v(outn))/2" \
+        "set p_a = \$curplot" \
+        "* run b: the sense voltage" \
+        "alter @iip\[acmag\]=0" \
+        "alter @iin\[acmag\]=0" \
+        "alter @vsp\[acmag\]=1e-3" \
+        "alter @vsn\[acmag\]=1e-3" \
         "ac lin 1 10 10" \
-        "let cmfb_loop_vv = -real((v(outp) + v(outn))/2)" \
-        "let cmfb_over_rf = abs(cmfb_loop_vv)/abs({\$p_in}.rf_loop_vv)" \
-        "print cmfb_loop_vv cmfb_over_rf" \
+        "let in_b = (v(inp) + v(inn))/2" \
+        "let sn_b = (v(snp) + v(snn))/2" \
+        "let o1_b = (v(xdut.o1p) + v(xdut.o1n))/2" \
+        "let out_b = (v(outp) + v(outn))/2" \
+        "let det = {\$p_a}.in_a*sn_b - in_b*{\$p_a}.sn_a" \
+        "let a1cm_vv = real(({\$p_a}.o1_a*sn_b - o1_b*{\$p_a}.sn_a)/det)" \
+        "let rf_loop_vv = -real(({\$p_a}.out_a*sn_b - out_b*{\$p_a}.sn_a)/det)" \
+        "let cmfb_loop_vv = -real(({\$p_a}.in_a*out_b - in_b*{\$p_a}.out_a)/det)" \
+        "let cmfb_over_rf = abs(cmfb_loop_vv)/abs(rf_loop_vv)" \
+        "print a1cm_vv rf_loop_vv cmfb_loop_vv cmfb_over_rf" \
         ".endc" \
         ".end"
     return "[join $out \n]\n"
 }
 
-# Input-referred spot noise at 5 MHz, lstia_ota open loop with the loads of ac_ol: one
-# source vin across the differential input (half of it on each side, in anti-phase), noise
-# of v(outp, outn) referred to vin.
+# Input-referred spot noise at 5 MHz, lstia_ota open loop with the loads of ac_ol, Rf (the
+# parameter rf, 4 kOhm) in place of their 4 kOhm: one source vin across the differential
+# input (half of it on each side, in anti-phase), noise of v(outp, outn) referred to vin.
 proc ::lustersizer::emit_benches::noise {title sizing} {
-    set out [list $title {*}[common $sizing]]
+    set out [list $title [params rf] {*}[common $sizing]]
     lappend out \
-        {*}[open_loop] \
+        {*}[open_loop "{rf}"] \
         "* vin across the differential input, half on each side through large capacitors" \
         "vin vx 0 dc 0 ac 1" \
         "esp sp 0 vx 0 0.5" \
@@ -493,87 +561,33 @@ proc ::lustersizer::emit_benches::settle {cm dm refcm refdm t0 t1 out {label ""}
 # stage-1 outputs at the rail opposite the outputs (stage 2 inverts).
 variable ::lustersizer::emit_benches::starts {
     startup {suf _e  vdd vdd   en en_e  at 1 hold {}       about "EN edge, VDD present"}
-    ramp    {suf _r  vdd vdd_r en vdd_r at 1 hold {}       about "VDD ramp of 1 us with EN tied high, timed from VDD at its final value"}
     out_lo  {suf _ol vdd vdd_h en vdd_h at 0 hold {out lo} about "the outputs released from 0 V"}
     out_hi  {suf _oh vdd vdd_h en vdd_h at 0 hold {out hi} about "the outputs released from the supply"}
     o1_lo   {suf _sl vdd vdd_h en vdd_h at 0 hold {o1 lo}  about "the stage-1 outputs released from 0 V"}
     o1_hi   {suf _sh vdd vdd_h en vdd_h at 0 hold {o1 hi}  about "the stage-1 outputs released from the supply"}
 }
+# The start of bench ramp, a deck of its own: in the six-copy deck of the start-ups at fs
+# 125 C with passives low, the ramp copy's pref, nref and nrs passed 2.3 V and voided the run.
+variable ::lustersizer::emit_benches::ramp_start {
+    ramp    {suf _r  vdd vdd_r en vdd_r at 1 hold {}       about "VDD ramp of 1 us with EN tied high, timed from VDD at its final value"}
+}
 # Start-up windows, us; transient limits by count: points at most, and the largest step, ns.
 variable ::lustersizer::emit_benches::startup_run {window 4 points 4000 tmax 50 trtol 1}
 
-# Bench startup: six copies of lstia_ota in the TIA, one deck, one transient. The enabled
-# values come from the operating point that the deck runs first (every source at its DC
-# value: EN and VDD high, no .ic); the transient starts from EN low, VDD at 0, or the
-# released nodes held by .ic, which ngspice applies without uic (held during the initial
-# operating point, then let go at t = 0).
-proc ::lustersizer::emit_benches::startup {title sizing} {
+# The starts whose waveforms the deck of BENCH (startup or ramp) writes to BENCH.raw.
+proc ::lustersizer::emit_benches::raw_starts {bench} {
     variable starts
+    variable ramp_start
+    return [expr {$bench eq "ramp" ? $ramp_start : $starts}]
+}
+
+# Control lines after the transient of the copies STARTS: the range check over the run, the
+# waveforms written to RAW for a second reading (studies/start_up/read_raw.tcl), and each
+# start timed against the enabled values of the plot named by the variable p_on.
+proc ::lustersizer::emit_benches::timed_starts {sizing starts raw} {
     variable startup_run
-    dict with startup_run {}
-    set supply [::lustersizer::sizing::fmt [dict get $sizing vdd]]
-    set out [list $title \
-        ".param vdd=$supply" \
-        "* The operating point powers the EN copy alone (every source at its DC value), and only it" \
-        "* has .nodeset lines: several copies solved at once, or unpowered copies with start points," \
-        "* left Newton's method and gmin stepping without a solution at ff -40 C." \
-        "* The sources hold the operating point's state until the control block sets their" \
-        "* waveforms for the transient: ngspice's transient fallback for an operating point that" \
-        "* Newton's method and gmin stepping miss would follow the waveforms, not the DC values." \
-        "vdd vdd 0 {vdd}" \
-        "* EN of the EN copy: high for the operating point; low, then an edge at 1 us, 1 ns long" \
-        "ven_e en_e 0 dc {vdd} pwl(0 {vdd} 1 {vdd})" \
-        "* VDD and EN of the ramp copy: 0 for the operating point; a ramp over 1 us" \
-        "vdd_r vdd_r 0 dc 0 pwl(0 0 1 0)" \
-        "* the supply of the released copies: 0 for the operating point; on from t = 0" \
-        "vdd_h vdd_h 0 dc 0 pwl(0 0 1 0)"]
-    dict for {name c} $starts {
-        dict with c {}
-        lappend out "* copy $name: $about" \
-            {*}[dut $sizing x$name [lmap n {inp inn outp outn outp outn} {string cat $n $suf}] $vdd $en [expr {$name eq "startup"}]] \
-            {*}[network $suf]
-        if {$hold ne ""} {
-            lassign $hold node rail
-            set v [expr {$rail eq "lo" ? 0 : $supply}]
-            set w [expr {$rail eq "lo" ? $supply : 0}]
-            set held [expr {$node eq "out" ? [list outp$suf outn$suf] : [list x$name.o1p x$name.o1n]}]
-            lappend out \
-                "* held at [expr {$rail eq "lo" ? "0 V" : "the supply"}] through the initial operating point, let go at t = 0" \
-                ".ic [join [lmap n $held {string cat "v($n)=$v"}]]" \
-                {*}[start_nodesets $sizing x$name $suf {*}[expr {$node eq "out" ? [list $v $w] : [list $w $v]}]]
-        }
-    }
-    lappend out \
-        ".control" \
-        {*}[solver] \
-        "op"
-    lappend out {*}[range_check $sizing xstartup _e]
-    set tstop [expr {1 + $window}]
-    lappend out \
-        "* the enabled values: common mode and differential output of the EN copy" \
-        "let vocm_on_v = (v(outp_e) + v(outn_e))/2" \
-        "let vdm_on_mv = (v(outp_e) - v(outn_e))*1e3" \
-        "print vocm_on_v vdm_on_mv" \
-        "set p_on = \$curplot" \
-        "* the transient's waveforms" \
-        "alter @ven_e\[pwl\] = \[ 0 0 1u 0 1.001u $supply \]" \
-        "alter @vdd_r\[pwl\] = \[ 0 0 1u $supply \]" \
-        "alter @vdd_h\[pwl\] = \[ 0 $supply 1 $supply \]" \
-        "* the truncation-error bound of the step (ngspice's default is 7): with 7, steps that grow" \
-        "* to tens of ns let the solver jump to solutions outside the rails" \
-        "option trtol=$trtol" \
-        "* a limit by count: the transient stops after $points points" \
-        "stop after $points" \
-        "tran ${tmax}n ${tstop}u 0 ${tmax}n" \
-        "let points = length(time)" \
-        "print points" \
-        "* each released node 10 ps after t = 0, and the time of the first step" \
-        "meas tran out_lo_v0 find v(outp_ol) at=10p" \
-        "meas tran out_hi_v0 find v(outp_oh) at=10p" \
-        "meas tran o1_lo_v0 find v(xo1_lo.o1p) at=10p" \
-        "meas tran o1_hi_v0 find v(xo1_hi.o1p) at=10p" \
-        "let first_step_ps = time\[1\]*1e12" \
-        "print first_step_ps"
+    set window [dict get $startup_run window]
+    set out {}
     dict for {name c} $starts {
         lappend out {*}[tran_range_check $sizing x$name [dict get $c suf]]
     }
@@ -589,7 +603,7 @@ proc ::lustersizer::emit_benches::startup {title sizing} {
         "* the waveforms the start-ups are timed on, in the run's folder, for a second reading" \
         "* (studies/start_up/read_raw.tcl)" \
         "set filetype=ascii" \
-        "write startup.raw [join $waves]"
+        "write $raw [join $waves]"
     dict for {name c} $starts {
         dict with c {}
         lappend out "* $name: $about" \
@@ -597,7 +611,123 @@ proc ::lustersizer::emit_benches::startup {title sizing} {
                 "{\$p_on}.vocm_on_v" "{\$p_on}.vdm_on_mv/1e3" ${at}e-6 [expr {$at + $window}]e-6 ${name}_us] \
             "print ${name}_us"
     }
-    lappend out ".endc" ".end"
+    return $out
+}
+
+# Control lines that run the transient of a start-up deck: the step's error bound, the
+# limit by count, and the points the run took.
+proc ::lustersizer::emit_benches::startup_tran {} {
+    variable startup_run
+    dict with startup_run {}
+    set tstop [expr {1 + $window}]
+    return [list \
+        "* the truncation-error bound of the step (ngspice's default is 7): with 7, steps that grow" \
+        "* to tens of ns let the solver jump to solutions outside the rails" \
+        "option trtol=$trtol" \
+        "* a limit by count: the transient stops after $points points" \
+        "stop after $points" \
+        "tran ${tmax}n ${tstop}u 0 ${tmax}n" \
+        "let points = length(time)" \
+        "print points"]
+}
+
+# Bench startup: five copies of lstia_ota in the TIA, one deck, one transient. The enabled
+# values come from the operating point that the deck runs first (every source at its DC
+# value: EN and VDD high, no .ic); the transient starts from EN low, or the released nodes
+# held by .ic, which ngspice applies without uic (held during the initial operating point,
+# then let go at t = 0). Every waveform takes the supply from {vdd}.
+proc ::lustersizer::emit_benches::startup {title sizing} {
+    variable starts
+    set out [list $title \
+        ".param vdd=[::lustersizer::sizing::fmt [dict get $sizing vdd]]" \
+        [params] \
+        "* The operating point powers the EN copy alone (every source at its DC value), and only it" \
+        "* has .nodeset lines: several copies solved at once, or unpowered copies with start points," \
+        "* left Newton's method and gmin stepping without a solution at ff -40 C." \
+        "* The sources hold the operating point's state until the control block sets their" \
+        "* waveforms for the transient: ngspice's transient fallback for an operating point that" \
+        "* Newton's method and gmin stepping miss would follow the waveforms, not the DC values." \
+        "vdd vdd 0 {vdd}" \
+        "* EN of the EN copy: high for the operating point; low, then an edge at 1 us, 1 ns long" \
+        "ven_e en_e 0 dc {vdd} pwl(0 {vdd} 1 {vdd})" \
+        "* the supply of the released copies: 0 for the operating point; on from t = 0" \
+        "vdd_h vdd_h 0 dc 0 pwl(0 0 1 0)"]
+    dict for {name c} $starts {
+        dict with c {}
+        lappend out "* copy $name: $about" \
+            {*}[dut $sizing x$name [lmap n {inp inn outp outn outp outn} {string cat $n $suf}] $vdd $en [expr {$name eq "startup"}]] \
+            {*}[network $suf]
+        if {$hold ne ""} {
+            lassign $hold node rail
+            set v [expr {$rail eq "lo" ? 0 : "{vdd}"}]
+            set w [expr {$rail eq "lo" ? "{vdd}" : 0}]
+            set held [expr {$node eq "out" ? [list outp$suf outn$suf] : [list x$name.o1p x$name.o1n]}]
+            lappend out \
+                "* held at [expr {$rail eq "lo" ? "0 V" : "the supply"}] through the initial operating point, let go at t = 0" \
+                ".ic [join [lmap n $held {string cat "v($n)=$v"}]]" \
+                {*}[start_nodesets $sizing x$name $suf {*}[expr {$node eq "out" ? [list $v $w] : [list $w $v]}]]
+        }
+    }
+    lappend out \
+        ".control" \
+        {*}[solver] \
+        "op" \
+        {*}[range_check $sizing xstartup _e] \
+        "* the enabled values: common mode and differential output of the EN copy" \
+        "let vocm_on_v = (v(outp_e) + v(outn_e))/2" \
+        "let vdm_on_mv = (v(outp_e) - v(outn_e))*1e3" \
+        "print vocm_on_v vdm_on_mv" \
+        "set p_on = \$curplot" \
+        "* the transient's waveforms, from the supply's DC value" \
+        "let sup = @vdd\[dc\]" \
+        "alter @ven_e\[pwl\] = \[ 0 0 1u 0 1.001u \$&sup \]" \
+        "alter @vdd_h\[pwl\] = \[ 0 \$&sup 1 \$&sup \]" \
+        {*}[startup_tran] \
+        "* each released node 10 ps after t = 0, and the time of the first step" \
+        "meas tran out_lo_v0 find v(outp_ol) at=10p" \
+        "meas tran out_hi_v0 find v(outp_oh) at=10p" \
+        "meas tran o1_lo_v0 find v(xo1_lo.o1p) at=10p" \
+        "meas tran o1_hi_v0 find v(xo1_hi.o1p) at=10p" \
+        "let first_step_ps = time\[1\]*1e12" \
+        "print first_step_ps" \
+        {*}[timed_starts $sizing $starts startup.raw] \
+        ".endc" ".end"
+    return "[join $out \n]\n"
+}
+
+# Bench ramp: one copy of lstia_ota in the TIA whose supply, EN tied to it, ramps from 0 V
+# over 1 us. The operating point at the supply's DC value, {vdd}, gives the enabled values;
+# the control block then sets that DC value to 0 (ngspice starts a transient from the
+# sources' DC values, not from their waveforms at t = 0) and the ramp, and times the start
+# from the ramp's end.
+proc ::lustersizer::emit_benches::ramp {title sizing} {
+    variable ramp_start
+    dict with ramp_start ramp {}
+    set out [list $title \
+        ".param vdd=[::lustersizer::sizing::fmt [dict get $sizing vdd]]" \
+        [params] \
+        "vdd vdd 0 {vdd}" \
+        "* the copy's supply and EN: {vdd} for the operating point; a ramp in the transient" \
+        "vdd_r vdd_r 0 dc {vdd} pwl(0 {vdd} 1 {vdd})" \
+        "* copy ramp: $about" \
+        {*}[dut $sizing xramp [lmap n {inp inn outp outn outp outn} {string cat $n $suf}] $vdd $en] \
+        {*}[network $suf] \
+        ".control" \
+        {*}[solver] \
+        "op" \
+        {*}[range_check $sizing xramp $suf] \
+        "* the enabled values" \
+        "let vocm_on_v = (v(outp$suf) + v(outn$suf))/2" \
+        "let vdm_on_mv = (v(outp$suf) - v(outn$suf))*1e3" \
+        "print vocm_on_v vdm_on_mv" \
+        "set p_on = \$curplot" \
+        "* the transient starts from a dead supply and ramps it over 1 us to the DC value" \
+        "let sup = @vdd\[dc\]" \
+        "alter @vdd_r\[dc\] = 0" \
+        "alter @vdd_r\[pwl\] = \[ 0 0 1u \$&sup \]" \
+        {*}[startup_tran] \
+        {*}[timed_starts $sizing $ramp_start ramp.raw] \
+        ".endc" ".end"]
     return "[join $out \n]\n"
 }
 
@@ -638,6 +768,7 @@ proc ::lustersizer::emit_benches::burst {title sizing {run {}}} {
     set tstop [expr {$cycles * $period}]
     set out [list $title \
         ".param vdd=$supply" \
+        [params] \
         "vdd vdd 0 {vdd}" \
         "* EN: high for the operating point; for the transient (set in the control block, since" \
         "* ngspice's transient fallback for an operating point would follow the pulse) $cycles cycles," \
@@ -656,7 +787,9 @@ proc ::lustersizer::emit_benches::burst {title sizing {run {}}} {
         "* the truncation-error bound of the step (ngspice's default is 7): with 7, steps that grow" \
         "* to tens of ns let the solver jump to solutions outside the rails" \
         "option trtol=$trtol" \
-        "alter @ven\[pulse\] = \[ 0 $supply ${off}u 1n 1n [expr {$on * 1000 - 1}]n ${period}u \]" \
+        "* the transient's pulse, from the supply's DC value" \
+        "let sup = @vdd\[dc\]" \
+        "alter @ven\[pulse\] = \[ 0 \$&sup ${off}u 1n 1n [expr {$on * 1000 - 1}]n ${period}u \]" \
         "* limits by count: the transient stops after $points points" \
         "stop after $points" \
         "tran ${tmax}n ${tstop}u 0 ${tmax}n" \

@@ -21,9 +21,10 @@ namespace eval ::lustersizer::sizing {
         count  {16   "number of equal instances of a role"}
     }
     # Ratios a sizing records: cmfb_over_rf, how far the CMFB loop gain exceeds the loop
-    # through Rf at DC, least over the corners (bench cm); pull_over_tail, the rail
+    # through Rf at DC, and a1cm_least, stage 1's signed common-mode gain, each least over
+    # the corners and supplies of `make crossings` (bench cm); pull_over_tail, the rail
     # detectors' pull against the stage-1 tail current, least over the corners.
-    variable ratios {cmfb_over_rf pull_over_tail}
+    variable ratios {cmfb_over_rf a1cm_least pull_over_tail}
     # Sizes of the kit's MIM generator, which draws 2 to 30 um and clamps anything else.
     variable mim {2 30}
     # Slack for sizes computed from others (w/nf): far below any size that can be drawn.

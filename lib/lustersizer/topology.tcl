@@ -88,7 +88,7 @@ namespace eval ::lustersizer::topology {
             }
         }
         lstia_ota_cmfb {
-            about "common-mode feedback on both stage-1 tails with input common-mode feed-forward, reference ladder, rail detectors"
+            about "common-mode feedback on both stage-1 tails with input common-mode feed-forward, common-mode reference, detector ladder, rail detectors"
             ports {
                 vdd  "supply"
                 vss  "ground"
@@ -125,10 +125,14 @@ namespace eval ::lustersizer::topology {
                 {m_pd_ncmr  nfet {ncmr enb vss vss}   "power-down: reference-side diode to vss"}
                 {m_rf_sp    pfet {rft enb vdd vdd}    "reference ladder: supply switch, on while enabled"}
                 {r_rf_1     res  {rft vhi vss}        "reference ladder: vdd to vhi (low impedance, enabled)"}
-                {r_rf_2     res  {vhi vcmref vss}     "reference ladder: vhi to vcmref"}
-                {r_rf_3     res  {vcmref vlo vss}     "reference ladder: vcmref to vlo"}
+                {r_rf_2     res  {vhi vmid vss}       "reference ladder: vhi to the middle"}
+                {r_rf_3     res  {vmid vlo vss}       "reference ladder: the middle to vlo"}
                 {r_rf_4     res  {vlo rfb vss}        "reference ladder: vlo to ground"}
                 {m_rf_sn    nfet {rfb en vss vss}     "reference ladder: ground switch, on while enabled"}
+                {r_vr_p     res  {rft vrp vss}        "common-mode reference: the pfet tail's share of the stack"}
+                {m_vr_p     pfet {vcmref vcmref vrp vdd} "common-mode reference: replica of the pfet input"}
+                {m_vr_n     nfet {vcmref vcmref vrn vss} "common-mode reference: replica of the nfet input"}
+                {r_vr_n     res  {vrn rfb vss}        "common-mode reference: the nfet tail's share of the stack"}
                 {r_dv_1     res  {vdd vpark vss}      "parking divider, always on, upper"}
                 {r_dv_2     res  {vpark vss vss}      "parking divider, always on, lower"}
                 {m_dl_t     pfet {tdl pref vdd vdd}   "low-rail detector: pair tail"}

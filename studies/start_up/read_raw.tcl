@@ -1,12 +1,13 @@
-# read_raw.tcl -- a second reading of bench startup: the start-up times worked out again in
-# Tcl from the waveforms that the bench's run wrote (startup.raw, ngspice ASCII) and the
-# enabled values that its log printed, against the figures of the same log.
+# read_raw.tcl -- a second reading of benches startup and ramp: the start-up times worked
+# out again in Tcl from the waveforms that the bench's run wrote (startup.raw or ramp.raw,
+# ngspice ASCII) and the enabled values that its log printed, against the figures of the
+# same log.
 #
 #   tclsh studies/start_up/read_raw.tcl RUN_FOLDER
 #
-# RUN_FOLDER: a run of bench startup, e.g. build/signoff/lstia/spec/startup/tt_27. The
-# starts, their event times and the window come from lib/lustersizer/emit_benches.tcl, as
-# the bench was emitted. The method differs from the bench's: each point is tested in Tcl,
+# RUN_FOLDER: a run of bench startup or ramp, e.g. build/signoff/lstia/spec/startup/tt_27.
+# The starts, their event times and the window come from lib/lustersizer/emit_benches.tcl,
+# as the bench was emitted. The method differs from the bench's: each point is tested in Tcl,
 # and the time is the midpoint between the last point out of band and the next one (the
 # bench interpolates the band's edge). Prints, a start a line: name, bench figure, this
 # reading, their difference in %. Exits 1 when a difference exceeds 5 %, 2 on bad input.
@@ -72,14 +73,21 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set dir [lindex $argv 0]
+set benches [lmap bench {startup ramp} {
+    expr {[file exists [file join $dir $bench.raw]] ? $bench : [continue]}
+}]
+if {[llength $benches] != 1} {
+    fail "$dir: not one of startup.raw and ramp.raw"
+}
+set bench [lindex $benches 0]
 set log [slurp [file join $dir run.log]]
-set raw [read_raw [file join $dir startup.raw]]
+set raw [read_raw [file join $dir $bench.raw]]
 set refcm [figure $log vocm_on_v [file join $dir run.log]]
 set refdm [expr {[figure $log vdm_on_mv [file join $dir run.log]] / 1e3}]
 set window [dict get $::lustersizer::emit_benches::startup_run window]
 set time [dict get $raw time]
 set worst 0
-dict for {name c} $::lustersizer::emit_benches::starts {
+dict for {name c} [::lustersizer::emit_benches::raw_starts $bench] {
     set t0 [expr {[dict get $c at] * 1e-6}]
     set t1 [expr {$t0 + $window * 1e-6}]
     set bench [figure $log ${name}_us [file join $dir run.log]]

@@ -16,7 +16,7 @@ set cases {
     missing_field       devices.m_cs.nf     {{sub {^\s*m_cs\s} {nf 10 } {}}}
     garbled_w           devices.m_cs.w      {{set m_cs w 6O}}
     garbled_res_l       passives.r_z.l      {{set r_z l 1.0.0}}
-    garbled_current     currents.stage1_ua  {{sub {^\s*stage1_ua\s} {115.6} {11S.6}}}
+    garbled_current     currents.stage1_ua  {{sub {^\s*stage1_ua\s} {116.5} {11S.5}}}
     garbled_vdd         vdd                 {{top vdd 1,8}}
     garbled_entry       devices.m_cs        {{sub {^\s*m_cs\s} {count 1} {count}}}
     garbled_unclosed    devices.m_cs        {{sub {^\s*m_cs\s} {\}$} {}}}
@@ -54,7 +54,7 @@ set cases {
     mos_w_high          devices.m_cs.w      {{set m_cs w 1000.1} {set m_cs nf 64}}
     mos_w_hair_high     devices.m_cs.w      {{set m_cs w 1000.000000001} {set m_cs nf 64}}
     huge_w              devices.m_tail_n.w  {{set m_tail_n w 1e309}}
-    huge_current        currents.stage1_ua  {{sub {^\s*stage1_ua\s} {115.6} {-1e309}}}
+    huge_current        currents.stage1_ua  {{sub {^\s*stage1_ua\s} {116.5} {-1e309}}}
     finger_width_high   devices.m_cs.w      {{set m_cs w 201}}
     nfet_l_high         devices.m_cs.l      {{set m_cs l 20.01}}
     pfet_lvt_l_high     devices.m_in_p_p.l  {{set m_in_p_p l 20.01}}
@@ -73,11 +73,13 @@ set cases {
     current_negative    currents.startup_ua {{sub {^\s*startup_ua\s} {0.6} {-0.1}}}
     layout_finger       devices.m_en_n      {{set m_en_n w 0.89}}
     missing_ratio       ratios.cmfb_over_rf {{drop {^\s*cmfb_over_rf\s}}}
-    garbled_ratio       ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {15.7} {1S.7}}}
-    zero_ratio          ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {15.7} {0}}}
+    garbled_ratio       ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {7.81} {1S.7}}}
+    zero_ratio          ratios.cmfb_over_rf {{sub {^\s*cmfb_over_rf\s} {7.81} {0}}}
     unknown_ratio       ratios.dm_over_cm   {{after {^\s*cmfb_over_rf\s} {    dm_over_cm 2}}}
     missing_pull_ratio  ratios.pull_over_tail {{drop {^\s*pull_over_tail\s}}}
     negative_pull_ratio ratios.pull_over_tail {{sub {^\s*pull_over_tail\s} {0.067} {-0.1}}}
+    missing_a1cm_ratio  ratios.a1cm_least   {{drop {^\s*a1cm_least\s}}}
+    zero_a1cm_ratio     ratios.a1cm_least   {{sub {^\s*a1cm_least\s} {6.39} {0}}}
     layout_finger_long  devices.m_cm_fp     {{set m_cm_fp w 0.89} {set m_cm_fp l 17.9}}
 
     inside_finger_width pass {{set m_cs w 4.2} {set m_cs l 18}}
@@ -93,8 +95,9 @@ set cases {
     inside_cap_high     pass {{set c_z w 30} {set c_z l 30}}
     inside_vdd          pass {{top vdd 2}}
     inside_vcm          pass {{top vcm 1.79}}
-    inside_ratio_small  pass {{sub {^\s*cmfb_over_rf\s} {15.7} {1e-9}}}
+    inside_ratio_small  pass {{sub {^\s*cmfb_over_rf\s} {7.81} {1e-9}}}
     inside_pull_ratio_small pass {{sub {^\s*pull_over_tail\s} {0.067} {1e-9}}}
+    inside_a1cm_ratio_small pass {{sub {^\s*a1cm_least\s} {6.39} {1e-9}}}
     inside_current_zero pass {{sub {^\s*startup_ua\s} {0.6} {0}}}
     count_two           pass {{set m_cs count 2} {set c_z count 2}}
     inside_mos_w_high   pass {{set m_cs w 1000} {set m_cs nf 64}}

@@ -4,8 +4,9 @@ lustersizer is a sizing tool in Tcl. It turns a specification into the laid-out,
 extracted and signed-off baseband transimpedance amplifier `lstia` on SKY130 at 1.8 V:
 it writes the netlists, the ngspice benches and the Magic layout scripts, and hands the
 block to the sign-off tool `signoff`. So far: the OTA `lstia_ota` (the first cut, mended
-for the common mode and for start-up after extraction), emitted from the sizing file
-`specs/lstia_ota.sizing`, and the gm/ID tables the sizer is to read. The spec file and the
+for the common mode, for start-up after extraction and for the crossings and supply
+tolerance), emitted from the sizing file `specs/lstia_ota.sizing`, and the gm/ID tables the
+sizer is to read. The spec file and the
 sizer come later; everything not built yet
 stands in `signoff/pending`.
 
@@ -14,28 +15,58 @@ stands in `signoff/pending`.
 Emitted from the sizing into `build/views/benches/` (committed copies in `benches/`);
 `signoff run` runs each at the seven locked corners on the extracted layout. Until
 `lstia_fb` is drawn, the TIA's Rf (4 kOhm), Cf (2.2 pF), Cs (5 pF) and CL (1 pF) are bench
-elements.
+elements; Rf and Cf are the deck parameters `rf` and `cf` of the benches that hold them (op,
+loop, cm, noise, startup, ramp, burst), so a run can set them (`signoff sim ... --at
+rf=7.5k`). Every waveform and every range check follows the supply `{vdd}`.
 
 | bench | prints | rows |
 |---|---|---|
 | op | supply current on and off, output common mode `vocm_v`; the one-DC-state check: operating points started with the outputs and the stage-1 outputs at the rails, each one's supply current, and `dc_spread_pct`, their spread in % of `idd_ma` | idd, ipd; goal dc_spread_pct at most 1 |
 | ac_ol | open-loop differential gain, unity-gain frequency | gain_ol |
 | loop | phase margin and crossover of the differential loop and of the whole common-mode loop (Middlebrook's double injection at both OTA outputs; 0 and an echo line for no crossover, two, or positive feedback at 1 kHz) | pm_dm, pm_cm |
-| cm | signed common-mode gain of stage 1 `a1cm_vv`; the loop through Rf and the CMFB loop at 10 Hz, and their ratio | stage1_cm_gain (stretch) |
+| cm | signed common-mode gain of stage 1 `a1cm_vv`, the loop through Rf and the CMFB loop at 10 Hz, and their ratio `cmfb_over_rf`, all in the TIA's network with every loop closed: two AC runs (a common-mode current into the inputs, a voltage in series with the sense ports) give the coefficients of stage 1 and of the OTA in the input and the sensed common mode | stage1_cm_gain (stretch); stage1_cm_gain_supply, the same at 1.71 and 1.89 V, with a goal of at least 0 |
 | noise | input-referred spot noise at 5 MHz | noise |
-| startup | six copies of the cell in the TIA, one transient: `startup_us` from an EN edge; `ramp_us` after a 1 us VDD ramp with EN tied high, from VDD at 1.8 V; `out_lo_us`, `out_hi_us`, `o1_lo_us`, `o1_hi_us` after the outputs or the stage-1 outputs are released from 0 V or 1.8 V (`.ic` without `uic`), and the released node 10 ps after t = 0. Each is the last time the output common mode lies outside 1 % of its value at the deck's own operating point, or the differential output outside 1 mV, or the window's length (4 us) where the band does not hold at its end | startup; goals ramp_us, out_lo_us, out_hi_us, o1_lo_us, o1_hi_us at most 2 us |
+| startup | five copies of the cell in the TIA, one transient: `startup_us` from an EN edge; `out_lo_us`, `out_hi_us`, `o1_lo_us`, `o1_hi_us` after the outputs or the stage-1 outputs are released from 0 V or the supply (`.ic` without `uic`), and the released node 10 ps after t = 0. Each is the last time the output common mode lies outside 1 % of its value at the deck's own operating point, or the differential output outside 1 mV, or the window's length (4 us) where the band does not hold at its end | startup; goals out_lo_us, out_hi_us, o1_lo_us, o1_hi_us at most 2 us |
+| ramp | one copy in the TIA, its supply and EN ramped from 0 V over 1 us: `ramp_us`, timed as startup times its starts from the end of the ramp | goal ramp_us at most 2 us |
 | burst | 20 EN cycles, 5 us off then 5 us on, each on-window timed as startup times its EN edge; the worst cycle's figure `startup_us`, its number `worst_cycle`, and the first cycle's | burst_startup |
 
 The transient benches limit themselves by count, never by time: `stop after` a number of
-points (4,000 for startup, 12,000 for burst: about 8 and 2.5 times what a working block needs), a largest step (50 ns and 200 ns), and
+points (4,000 for startup and ramp, 12,000 for burst: about 8 and 2.5 times what a working
+block needs), a largest step (50 ns and 200 ns), and
 ngspice's truncation-error bound `trtol` at 1 (its default 7 let the burst's steps grow
 until the solver jumped to states outside the rails). After each transient the deck
 voids its run (an error line) when a watched node went more than 0.5 V outside the rails.
 Every bench solves its operating points with ngspice's gmin at 1e-10 S (default 1e-12):
 with the default, some of the extracted cell's operating points at ff -40 C found no
 solution by gmin stepping and ngspice's transient fallback ran on or ended off them. Some
-still reach theirs only through that fallback, which signoff notes. Bench op measures ipd
-at the default gmin (lib/lustersizer/emit_benches.tcl, solver).
+still reach theirs only through that fallback, which signoff notes. In bench op the
+fallback runs 10 ms in steps of at most 1 us (ngspice's `optran`; its default of 10 us left a
+start from the rails at ss -40 C 4.4 % off in supply current, a state still moving, which
+the one-DC-state check read as a second state). Bench op measures ipd at the default gmin
+(lib/lustersizer/emit_benches.tcl, solver and settled_fallback).
+
+## Crossings
+
+`make crossings` runs the block off the locked corners, outside CI: `signoff sim` on
+`signoff/crossings.toml`, which includes `signoff/lstia.toml` and adds twelve crossing
+corners (ss -40 C with the passives low, ff 125 C with them high, sf and fs at -40 and 125 C
+with the passives low and high, tt at -40 and 125 C; names end in `_plo` or `_phi`). It
+never calls `signoff run`, which would run every bench, mismatch row and fault at every
+corner. Each run writes to a folder of its own under `build/crossings/`, where signoff
+leaves its `spec/table.md` and `spec/values.csv`; the target prints signoff's row lines and
+each run's time, and fails when signoff sim fails or a row of a bench of the run has no
+figure at one of the run's cases (lib/lustersizer/crossings.tcl).
+
+| run | benches | corners | supply and network |
+|---|---|---|---|
+| supply | op, cm, loop | all 19 | 1.71, 1.8 and 1.89 V |
+| crossing | ac_ol, noise, startup, ramp | the 12 crossing corners | 1.8 V |
+| low_supply | startup, ramp | the 7 locked corners | 1.71 V |
+| rf_cf_scaled | loop, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept) |
+| rf_cf_kept | op, loop, noise, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 2.2 pF (op and noise hold no Cf) |
+
+`tclsh bin/lustersizer crossings RUN ...` runs some of them. `studies/crossings/` keeps the
+last run's table and its figures.
 
 ## The gm/ID tables
 
