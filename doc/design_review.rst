@@ -837,14 +837,16 @@ schematic figures from scratch configurations of `signoff sim` on the same bench
        tails keep the same headroom at every corner and supply, and both input pairs
        twice as wide (attempts 1 and 3 below).
      - Project row stage1_cm_gain_supply (bench cm at 1.71 and 1.89 V, goal at least
-       0) in CI; run supply of `make crossings`; ratio a1cm_least of the sizing.
+       0) in CI; run supply of `make crossings`; ratio a1cm_least of the sizing. Least
+       a1cm_vv over the 57 cases 6.394 (sf_m40_plo, 1.71 V), at the locked corners at
+       1.8 V 27.2 (sf_m40).
    * - 22
      - pm_cm 57.43 deg at ff_m40, 56.10 at ss -40 C passives low, 55.65 there at
        1.71 V.
      - medium
      - CZ 26 x 26 um to 29 x 29 um (attempt 5).
-     - Row pm_cm at the locked corners; run supply of `make crossings` at every corner
-       and supply.
+     - Row pm_cm at the locked corners (68.31 deg least, ff_m40); run supply of `make
+       crossings` at every corner and supply (66.24 deg least, ss_m40_plo, 1.71 V).
    * - 23
      - Bench startup cannot run off 1.8 V; the ramp copy voided the six-copy deck at fs
        125 C passives low.
@@ -912,7 +914,7 @@ schematic runs at the worst cases; 5 and 6 also on the extracted layout.
      - 1, and both input pairs twice as wide (pfet 384/1, nfet 192/1; the replica with
        them), so that each runs deeper in weak inversion on a lower gate voltage
      - Schematic, all 57 cases: a1cm_vv at least 8.52, cmfb_over_rf at least 7.9, pm_dm
-       at least 74.1 deg; pm_cm 62.8 deg at ff_m40, 1.5 deg under the old circuit's
+       at least 74.8 deg; pm_cm 62.8 deg at ff_m40, 1.5 deg under the old circuit's
        schematic there, which extraction took to 57.43.
    * - 4
      - 3, and the stage-1 tails at L 1 um

@@ -140,7 +140,7 @@ proc ::lustersizer::emit_benches::tran_range_check {sizing {inst xdut} {suf ""}}
 # 1e-10 S (its default is 1e-12), a conductance across each junction. At ff -40 C the
 # extracted cell's operating point otherwise left Newton's method and gmin stepping without
 # a solution in some decks, and ngspice's transient fallback then ran on (more than 5
-# CPU-minutes in bench cm, whose DC loop runs through 1 MH) or ended off the operating
+# CPU-minutes in bench cm, whose DC loop then ran through 1 MH) or ended off the operating
 # point (vocm 0.42 V in bench burst). 100 pS draws under 0.2 nA a junction; bench op
 # measures ipd at the default.
 proc ::lustersizer::emit_benches::solver {} {
@@ -261,12 +261,11 @@ proc ::lustersizer::emit_benches::op {title sizing} {
 }
 
 # The specification's load on the outputs, and the DC loop from each output to the
-# opposite input, closed for DC and open for AC (ac_ol, cm, noise). LOAD: the resistor from
-# each output to the output common mode (bench noise takes Rf's {rf}). CLOSURE: inductor
-# (1 MH) or resistor (10 MOhm, which carries no DC current into the gates).
-proc ::lustersizer::emit_benches::open_loop {{load 4k} {closure inductor}} {
+# opposite input, closed through large inductors and open for AC (ac_ol, noise). LOAD: the
+# resistor from each output to the output common mode (bench noise takes Rf's {rf}).
+proc ::lustersizer::emit_benches::open_loop {{load 4k}} {
     set what [expr {$load eq "4k" ? "the specification's load: 4 kOhm" : "Rf as the load: $load"}]
-    set out [list \
+    return [list \
         "* $what from each output to the output common mode, 1 pF to ground" \
         "rlp outp ocm $load" \
         "rln outn ocm $load" \
@@ -274,19 +273,10 @@ proc ::lustersizer::emit_benches::open_loop {{load 4k} {closure inductor}} {
         "* point at ff -40 C to ngspice's transient fallback, which ended off it (vn_nv 42 nV/rtHz)" \
         "rocm ocm 0 1e9" \
         "clp outp 0 1p" \
-        "cln outn 0 1p"]
-    if {$closure eq "inductor"} {
-        lappend out \
-            "* DC loop closed through large inductors, open for AC" \
-            "lfp outp inn 1e6" \
-            "lfn outn inp 1e6"
-    } else {
-        lappend out \
-            "* DC loop closed through large resistors, open for AC against the drives' 1 F" \
-            "rdp outp inn 1e7" \
-            "rdn outn inp 1e7"
-    }
-    return $out
+        "cln outn 0 1p" \
+        "* DC loop closed through large inductors, open for AC" \
+        "lfp outp inn 1e6" \
+        "lfn outn inp 1e6"]
 }
 
 proc ::lustersizer::emit_benches::ac_ol {title sizing} {

@@ -168,17 +168,29 @@ a6de04f, in an empty HOME of its own, held to two cores of this 8-core machine
 | `signoff run signoff/lstia.toml` | 1482 s (spec 970 s, faults 511 s) |
 | total | 1623 s (27 min; 44.7 CPU-minutes) |
 
-On all 8 cores `signoff run signoff/lstia.toml` took 10.4 min and 60.7 CPU-minutes, on a
-tree that differed from commit a6de04f only in comments and in the sizing's recorded ratio,
-after `make gds`. The transient benches dominate. Each run of bench startup costs
-90 to 258 CPU-seconds (458 to 550 points; 258 s at ff_m40, where operating points fall
-back to ngspice's transient method), each run of bench burst 92 to 153 CPU-seconds (4,692
-to 5,669 points): each run.sp of that signoff run run again alone, `/usr/bin/time`, user
-seconds. Fault narrow_tail runs bench startup again at the seven corners.
+The transient benches dominate. CPU seconds of each run (every run.sp of a `signoff run`
+on 8 cores at the commit that added bench ramp, run again alone with one ngspice thread,
+`/usr/bin/time`, user seconds), with the same runs on the circuit before that commit: bench
+startup still held the ramp copy then (six copies), and the split alone was also measured
+on that circuit.
+
+| corner | six copies, before | five copies + ramp, circuit before | startup, now | ramp, now | burst, now |
+|---|---|---|---|---|---|
+| tt_27 | 83.9 | 63.3 + 3.8 | 58.2 | 3.5 | 67.6 |
+| ss_125 | 88.4 | 58.2 + 3.6 | 63.3 | 3.0 | 85.5 |
+| ss_m40 | 99.8 | 70.1 + 7.1 | 67.2 | 4.1 | 91.7 |
+| ff_125 | 87.1 | 52.7 + 5.6 | 55.2 | 4.0 | 84.7 |
+| ff_m40 | 212.6 | 119.1 + 10.1 | 90.5 | 10.7 | 106.7 |
+| sf_m40 | 121.4 | 123.3 + 9.4 | 128.1 | 13.1 | 113.4 |
+| fs_125 | 89.4 | 62.0 + 5.8 | 95.5 | 3.8 | 85.1 |
+
+Bench startup takes 383 to 463 points, bench ramp 205 to 243, bench burst 4,910 to 5,663.
+Fault narrow_tail runs bench startup again at the seven corners.
 
 ## Tests
 
-`make test` runs `tclsh tests/all.tcl`. Each run writes under a scratch folder of its own,
+`make test` builds the layout, then runs `tclsh tests/all.tcl`: one test runs benches
+startup and ramp at 1.71 V on the extracted layout of `build/gds/`. Each run writes under a scratch folder of its own,
 `build/tests/run-PID`, so two runs at once in one clone do not meet; the folder is removed
 after a run in which every test passed, and kept (and named on the console) after one that
 failed. Tests of the Makefile and of the study runner run make in a copy of the sources
@@ -218,10 +230,12 @@ with that check on.
 | `.ci/run` | what CI runs: one build, `make test`, then `signoff run` on that build, with each step's time |
 | `make tables` | the gm/ID, noise and Pelgrom tables into `build/tables/` (about 90 s on 2 cores) |
 | `make bench-tables` | the tables' benchmark (above); not a test |
+| `make crossings` | `signoff sim` at the crossing corners and at 1.71 and 1.89 V into `build/crossings/` (section Crossings); outside CI |
+| `tclsh studies/crossings/table.tcl build/crossings > studies/crossings/results.md` | the crossing table from the runs' `values.csv` |
 | `tclsh bin/lustersizer help` | the tool's own commands |
 | `studies/first_cut/run.sh DECK [CORNER TEMP ...]` | a schematic study deck of the first cut, at 15 corners unless corners are given (studies/first_cut/README.md); not a sign-off |
 | `signoff sim studies/start_up/study.toml pull --schematic` | the rail detectors' pull against the stage-1 tail current at the seven corners (ratios.pull_over_tail of the sizing) |
-| `tclsh studies/start_up/read_raw.tcl build/signoff/lstia/spec/startup/tt_27` | the start-up figures of a run of bench startup read a second way from the waveforms it wrote (exit 1 beyond 5 %) |
+| `tclsh studies/start_up/read_raw.tcl build/signoff/lstia/spec/startup/tt_27` | the start-up figures of a run of bench startup or ramp read a second way from the waveforms it wrote (exit 1 beyond 5 %) |
 
 ## Folders
 

@@ -53,7 +53,18 @@ there. The least figure of each binding row, with its case:
 
 ## The run
 
-RUN
+`make crossings` on a clean clone of commit 5c4b69d, held to four cores (`taskset -c 4-7`,
+jobs 4) while `.ci/run` ran on two others: 2252 s, 7610 CPU-seconds (`/usr/bin/time` of
+make, user). results.md, made from the same commit's runs in the working tree, matches that
+clone's table figure for figure.
+
+| run | cases | time |
+|---|---|---|
+| supply | 57 | 1216 s |
+| crossing | 12 | 326 s |
+| low_supply | 7 | 234 s |
+| rf_cf_scaled | 3 | 69 s |
+| rf_cf_kept | 3 | 403 s |
 
 ## Tables
 
