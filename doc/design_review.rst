@@ -965,3 +965,119 @@ schematic runs at the worst cases; 5 and 6 also on the extracted layout.
      - On the schematic the EN edge kicks the CMFB pair's sources to -0.56 V (no wiring
        capacitance holds them), which voids the run; extracted, it stays within range
      - tests/simcheck.test startup-low-supply
+
+Overload and noise in the TIA
+-----------------------------
+
+Findings 21, 24, 30 and 33 of the reviews of the mended block (shared design review),
+with what now covers each. Extracted figures come from `signoff sim signoff/lstia.toml`
+on the seven locked corners, at the commit before the mend (76aed18, with the benches of
+this work) and at the commit of the mend; studies/overload/README.md holds them corner by
+corner.
+
+.. list-table:: Findings 21, 24, 30 and 33
+   :header-rows: 1
+   :widths: 3 27 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Overload holds a wrong-sign output: at ss_m40, +120 uA differential, the
+       low-rail detector tripped on the sagging mean of the outputs and held -0.30 V
+       where +0.96 V was due (the block of 877d31f).
+     - high
+     - Each rail detector senses both outputs through two devices in series (m_dl_sp
+       and m_dl_sn, pfet_01v8_lvt 40/0.5; m_dh_sp and m_dh_sn, nfet_01v8_lvt 40/0.5), so
+       it takes its tail only when both outputs lie beyond its threshold, a latch, and
+       never on a differential signal.
+     - Bench overload, project rows overload_sign and overload_recovery with goals at
+       every locked corner in CI; run supply of `make crossings` (every corner at 1.71,
+       1.8 and 1.89 V).
+   * - 24
+     - Noise in the TIA's network over the limit: 6.14 nV/rtHz at ss_125 (877d31f),
+       against 5.72 open loop.
+     - medium
+     - None needed on this block: the input pairs twice as wide (the crossings work)
+       give 5.853 nV/rtHz at ss_125, the worst corner; no current added.
+     - Bench noise prints vn_tia_nv; project row noise_tia with a goal of at most
+       6 nV/rtHz; runs crossing, rf_cf_scaled and rf_cf_kept of `make crossings`; hand
+       sum in studies/noise_tia/ (within 20 %).
+   * - 30
+     - A latched block passed the overload goal: a window of 2 us against a bound of
+       2 us, and no rule for a run that stops before the step ends.
+     - high
+     - The window after the release is 4 us; a run that stops early or never settles
+       prints 4 us, and sign_ok 0 where it stops before the step's end.
+     - tests/benches.test (overload-never, overload-stopped, sign-stopped) and the
+       second reading studies/overload/read_raw.tcl.
+   * - 33
+     - More stage-2 source current for the overload breaks idd: 140 uA at ss_m40 puts
+       idd at ff_125 over 1 mA.
+     - medium
+     - Not taken: the detectors' change adds no current (idd 0.943 mA at ff_125 before
+       and after).
+     - Row idd.
+
+Before the mend the block of 76aed18 already held the sign at the seven locked corners,
+at 1.71 and 1.89 V: after the crossings work (the reference from a replica of the stage-1
+stack, wider pairs) the outputs' mean stayed at 0.82 V or more through the step at ss_m40, where the stage-2 source runs out (vod_v 0.567 V where 1.12 V is due,
+the drive's current 107.9 uA). Its detectors still sensed the mean, so the mend takes the
+mechanism away instead of relying on that margin.
+
+.. list-table:: Attempts on the overload
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Change
+     - Measured
+   * - 1
+     - None (76aed18), bench overload as committed
+     - sign_ok 1 at every locked corner and at 1.71 and 1.89 V; recover_us 0.038 to
+       0.113 us; vn_tia_nv 3.789 to 5.851 nV/rtHz.
+   * - 2
+     - The detectors' sense sides of two devices in series, each twice the old device's
+       width, gated by the outputs (the sense ports)
+     - sign_ok 1 at every locked corner; recover_us 0.038 to 0.096 us; vn_tia_nv 3.789
+       to 5.853 nV/rtHz; pm_dm 76.38 deg least (77.34 before: the sense devices now load
+       the outputs); every start-up goal held (o1_lo_us 1.27 us at sf_m40); area 60414
+       um2 (57899 before).
+
+The change was reviewed within the design only, against what series sense devices could
+break. The sense devices now load the outputs rather than the sense resistors' middle node
+(pm_dm 1 deg lower, above). A detector no longer frees a block whose outputs sit at
+opposite rails, which the differential loop's negative feedback does not hold without an
+input; bench op's one-DC-state check starts from both outputs at one rail, as before. The
+node between the two sense devices has no DC path while the detector idles, which the
+solver found hard at ff -40 C (last table). The trip points move by the second device's
+drop; the start-ups from the rails held their goals at every locked corner (o1_lo_us 1.27
+us, sf_m40).
+
+.. list-table:: Bench changes found on the way, and what covers each
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Failing case without it
+     - Covered by
+   * - The overload's drive from sources set to the inputs' operating-point voltages,
+       through resistors that are 1 TOhm for the first operating point
+     - Through 1 F in series, the solver's voltage tolerance became current: the
+       differential output jumped by 1 to 1.5 mV for tens of ns long after the recovery,
+       and recover_us read 0.82 to 3.54 us at tt_27, ff_125 and fs_125 (1.71, 1.8 and
+       1.89 V)
+     - Row overload_recovery
+   * - ngspice's itl2 at 300 in every bench (the iterations of a gmin or source step)
+     - At 50, the operating points at ff and sf -40 C left gmin stepping for the
+       transient fallback in benches op, noise, loop, cm, burst and overload; bench op's
+       fallback took minutes of CPU, and its states lay up to 0.26 % apart in supply
+       current (dc_spread_pct 0.47 % at sf_m40, now under 1e-6 %); at ff_m40 ngspice's
+       own fallback left the overload's operating point at vocm 1.085 V
+     - Goal dc_states; the rows at ff_m40 and sf_m40
+   * - A start point for the node between each detector's two sense devices
+     - Left to the solver, the operating point of bench noise at ff_m40 ended in the
+       transient fallback and vn_nv read 117.5 nV/rtHz
+     - Row noise at ff_m40

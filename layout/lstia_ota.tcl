@@ -466,7 +466,8 @@ set ::ls::devices {
     r_dv_1 {sky130_fd_pr__res_xhigh_po_0p35 {l 17.9908 nx 109 snake 0 guard 1 viagb 100} res {vdd xcm_vpark vss}}
     r_dv_2 {sky130_fd_pr__res_xhigh_po_0p35 {l 17.8182 nx 88 snake 0 guard 1 viagb 100} res {xcm_vpark vss vss}}
     m_dl_t {sky130_fd_pr__pfet_01v8 {w 5 l 1 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_tdl pref vdd vdd}}
-    m_dl_s {sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dl xcm_vcms xcm_tdl vdd}}
+    m_dl_sp {sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 8 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dlm cmsp xcm_tdl vdd}}
+    m_dl_sn {sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 8 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dl cmsn xcm_dlm vdd}}
     m_dl_r {sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {vss xcm_vlo xcm_tdl vdd}}
     m_dl_ld {sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl xcm_dl vss vss}}
     m_dl_p {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1p xcm_dl vss vss}}
@@ -474,7 +475,8 @@ set ::ls::devices {
     m_dl_c {sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_ncmr xcm_dl vss vss}}
     m_dl_b {sky130_fd_pr__nfet_01v8 {w 1 l 6 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dl nref vss vss}}
     m_dh_t {sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_tdh nref vss vss}}
-    m_dh_s {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dh xcm_vcms xcm_tdh vss}}
+    m_dh_sp {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 8 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dhm cmsp xcm_tdh vss}}
+    m_dh_sn {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 8 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {xcm_dh cmsn xcm_dhm vss}}
     m_dh_r {sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {vdd xcm_vhi xcm_tdh vss}}
     m_dh_ld {sky130_fd_pr__pfet_01v8 {w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {xcm_dh xcm_dh vdd vdd}}
     m_dh_p {sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100 viagb 0} pfet {o1p xcm_dh vdd vdd}}
@@ -496,8 +498,8 @@ set ::ls::devices {
     xs2n_c_z {sky130_fd_pr__cap_mim_m3_1 {w 29 l 29} cap {xs2n_z outn}}
     xs2n_m_pd_o1 {sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100 viagt 0} nfet {o1n enb vss vss}}
 }
-set ::ls::prow {left {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p} core {m_in_p_p m_tail_p m_in_p_n} right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_s m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp m_vr_p}}
-set ::ls::nrow {left {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1 r_vr_p} core {m_in_n_p m_tail_n m_in_n_n} right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_s m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2 m_vr_n r_vr_n}}
+set ::ls::prow {left {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p} core {m_in_p_p m_tail_p m_in_p_n} right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_sp m_dl_sn m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp m_vr_p}}
+set ::ls::nrow {left {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1 r_vr_p} core {m_in_n_p m_tail_n m_in_n_n} right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_sp m_dh_sn m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2 m_vr_n r_vr_n}}
 # ports of the top cell, in the netlist's order, each labelled on metal
 set ::ls::ports {vdd vss en inp inn outp outn cmsp cmsn}
 

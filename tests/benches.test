@@ -221,4 +221,94 @@ test spread-missing {a current that is not there fails the run} -body {
     spread_run missing {i1 i4}
 } -returnCodes error -match glob -result {ngspice failed on sp-missing*}
 
+# The sign and value lines of bench overload on a made-up differential output (PWL on node
+# dm, a 10 ns step), the sign judged from 0.3 us to 2.1 us as the bench judges it with its
+# step at 0.1 us. LINES: control lines after the transient. PRE: control lines before it.
+# Returns the log.
+proc sign_run {name dm lines {pre {}}} {
+    deck_run sg-$name [list "* made-up overload: $name" "vdm dm 0 pwl($dm)" "rdm dm 0 1k" \
+        ".control" {*}$pre "tran 10n 3u 0 10n" {*}$lines ".endc" ".end"]
+}
+
+proc sign_ok {name dm {pre {}}} {
+    set lines [list {*}[::lustersizer::emit_benches::sign_held v(dm) 0.3e-6 2.1e-6 sign_ok] "print sign_ok"]
+    format %.0f [printed_value [sign_run $name $dm $lines $pre] sign_ok]
+}
+
+test sign-held {positive from 0.101 us to the window's end at 2.1 us: 1} -body {
+    sign_ok held "0 0 0.1u 0 0.101u 1 2.1u 1 2.101u 0 3u 0"
+} -result 1
+
+test sign-one-step {negative for one 10 ns step at 1 us: 0} -body {
+    sign_ok one_step "0 0 0.1u 0 0.101u 1 0.999u 1 1u -1 1.01u -1 1.011u 1 2.1u 1 2.101u 0 3u 0"
+} -result 0
+
+test sign-start-edge {negative until 1.5 ns before the window opens: 1; until 4 ns after: 0} -body {
+    list [sign_ok before "0 0 0.1u 0 0.101u 1 0.28u 1 0.281u -1 0.298u -1 0.299u 1 2.1u 1 2.101u 0 3u 0"] \
+        [sign_ok after "0 0 0.1u 0 0.101u 1 0.29u 1 0.291u -1 0.304u -1 0.305u 1 2.1u 1 2.101u 0 3u 0"]
+} -result {1 0}
+
+test sign-end-edge {falling to 0 from 2.1 us: 1; from 2.09 us: 0} -body {
+    list [sign_ok end_after "0 0 0.1u 0 0.101u 1 2.1u 1 2.101u 0 3u 0"] \
+        [sign_ok end_before "0 0 0.1u 0 0.101u 1 2.09u 1 2.091u 0 3u 0"]
+} -result {1 0}
+
+test sign-stopped {a run stopped after 50 points, before the step ends: 0, and an echo line} -body {
+    set lines [list {*}[::lustersizer::emit_benches::sign_held v(dm) 0.3e-6 2.1e-6 sign_ok] "print sign_ok"]
+    set log [sign_run stopped "0 0 0.1u 0 0.101u 1 2.1u 1 2.101u 0 3u 0" $lines {"stop after 50"}]
+    list [format %.0f [printed_value $log sign_ok]] [string match "*sign_ok: the run stopped before*" $log]
+} -result {0 1}
+
+test sign-missing-vector {a waveform that is not there fails the run} -body {
+    sign_run missing "0 1 3u 1" [list {*}[::lustersizer::emit_benches::sign_held v(nowhere) 0.3e-6 2.1e-6 sign_ok] "print sign_ok"]
+} -returnCodes error -match glob -result {ngspice failed on sg-missing*}
+
+# A ramp of 1 V a us at 100 ns steps: 1.25 V at 1.25 us, between two points.
+test value-at-between {between two points: the interpolated value} -body {
+    set log [deck_run va-between [list "* made-up ramp" "vx x 0 pwl(0 0 3u 3)" "rx x 0 1k" ".control" \
+        "tran 100n 3u 0 100n" {*}[::lustersizer::emit_benches::value_at v(x) 1.25e-6 va] \
+        "let va_lo = va_t\[va_k\]*1e6" "let va_hi = va_t\[va_k + 1\]*1e6" "print va va_lo va_hi" ".endc" ".end"]]
+    list [format %.4f [printed_value $log va]] [expr {[printed_value $log va_lo] < 1.25 && [printed_value $log va_hi] > 1.25}]
+} -result {1.2500 1}
+
+test value-at-stopped {after a stopped run's last point: the last value} -body {
+    set log [deck_run va-stopped [list "* made-up ramp" "vx x 0 pwl(0 0 3u 3)" "rx x 0 1k" ".control" \
+        "stop after 10" "tran 100n 3u 0 100n" {*}[::lustersizer::emit_benches::value_at v(x) 2.5e-6 va] \
+        "let va_last = v(x)\[length(time) - 1\]" "print va va_last" ".endc" ".end"]]
+    set va [printed_value $log va]
+    list [expr {$va == [printed_value $log va_last]}] [expr {$va < 2.5}]
+} -result {1 1}
+
+test value-at-missing-vector {a waveform that is not there fails the run} -body {
+    deck_run va-missing [list "* made-up ramp" "vx x 0 pwl(0 0 3u 3)" "rx x 0 1k" ".control" \
+        "tran 100n 3u 0 100n" {*}[::lustersizer::emit_benches::value_at v(nowhere) 1.25e-6 va] "print va" ".endc" ".end"]
+} -returnCodes error -match glob -result {ngspice failed on va-missing*}
+
+# The recovery as bench overload times it: the references from the plot of an operating point
+# run first (0.8 V and 0 mV), the window 4 us from the release at 2.1 us.
+proc recover_run {name cm {pre {}}} {
+    set deck [list "* made-up overload recovery: $name" "vcm cm 0 pwl($cm)" "rcm cm 0 1k" "vdm dm 0 0" "rdm dm 0 1k" \
+        ".control" "op" "let vocm_on_v = 0.8" "let vdm_on_mv = 0" "set p_on = \$curplot" {*}$pre \
+        "tran 10n 6.1u 0 10n" "let cm_ov = v(cm)" "let dm_ov = v(dm)" \
+        {*}[::lustersizer::emit_benches::settle cm_ov dm_ov "{\$p_on}.vocm_on_v" "{\$p_on}.vdm_on_mv/1e3" \
+            2.1e-6 6.1e-6 recover_us] \
+        "print recover_us" ".endc" ".end"]
+    format %.4f [printed_value [deck_run rc-$name $deck] recover_us]
+}
+
+test recover-ramp {a ramp from 0.9 V at 2.1 us enters 1 % of 0.8 V 0.92 us later} -body {
+    set v [recover_run ramp "0 0.9 2.1u 0.9 3.1u 0.8 6.1u 0.8"]
+    list [near $v 0.92] $v
+} -match glob -result {1 *}
+
+test recover-never {never back in band: 4 us, which fails the goal of at most 2 us} -body {
+    set v [recover_run never "0 0.9 6.1u 0.9"]
+    list $v [expr {$v > 2}]
+} -result {4.0000 1}
+
+test recover-stopped {a run stopped after 400 points, in band but short of 6.1 us: 4 us, which fails the goal of at most 2 us} -body {
+    set v [recover_run stopped "0 0.9 2.1u 0.9 3.1u 0.8 6.1u 0.8" {"stop after 400"}]
+    list $v [expr {$v > 2}]
+} -result {4.0000 1}
+
 cleanupTests

@@ -39,12 +39,15 @@ set not_biased {
     m_dh_b     "high-rail detector bleeder, in triode"
 }
 
-# the sense sides of the rail detectors' pairs: while the common mode sits between the
-# thresholds the reference side takes the pair's tail, and the sense side idles at the top
-# of its gm/ID curve, where no gm/ID is sized; each must carry under 5 % of its tail
+# the sense sides of the rail detectors' pairs, two devices in series each: while the
+# outputs sit between the thresholds the reference side takes the pair's tail, and the
+# sense side idles at the top of its gm/ID curve, where no gm/ID is sized; each must carry
+# under 5 % of its tail
 set idle_sides {
-    m_dl_s m_dl_t
-    m_dh_s m_dh_t
+    m_dl_sp m_dl_t
+    m_dl_sn m_dl_t
+    m_dh_sp m_dh_t
+    m_dh_sn m_dh_t
 }
 
 # biased, but beyond the grid's lengths (a listed miss, tables-cover-long)

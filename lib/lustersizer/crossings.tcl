@@ -8,8 +8,8 @@ variable ::lustersizer::crossings::config signoff/crossings.toml
 # a deck of the run does not use, so Cf is set only on the benches that hold it.
 variable ::lustersizer::crossings::runs {
     supply {
-        benches {op cm loop} corners all at {vdd=1.71,1.8,1.89}
-        about "the cheap benches at every corner and supply"
+        benches {op cm loop overload} corners all at {vdd=1.71,1.8,1.89}
+        about "the cheap benches and the overload at every corner and supply"
     }
     crossing {
         benches {ac_ol noise startup ramp} corners crossing at {}
@@ -20,7 +20,7 @@ variable ::lustersizer::crossings::runs {
         about "the starts at the locked corners, 1.71 V"
     }
     rf_cf_scaled {
-        benches {loop startup ramp} corners {tt_27 ss_m40 ff_125} at {rf=7.5k cf=1.17p}
+        benches {loop noise startup ramp} corners {tt_27 ss_m40 ff_125} at {rf=7.5k cf=1.17p}
         about "Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept)"
     }
     rf_cf_kept {

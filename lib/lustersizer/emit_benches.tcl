@@ -12,10 +12,11 @@ proc ::lustersizer::emit_benches::views {sizing sizingpath} {
         benches/ac_ol.sp [ac_ol "* ac_ol: open-loop differential gain and unity-gain frequency; $from" $sizing] \
         benches/loop.sp  [loop "* loop: differential and common-mode loop gain of the TIA; $from" $sizing] \
         benches/cm.sp    [cm "* cm: signed common-mode gain of stage 1 and the two common-mode loops; $from" $sizing] \
-        benches/noise.sp [noise "* noise: input-referred spot noise at 5 MHz; $from" $sizing] \
+        benches/noise.sp [noise "* noise: input-referred spot noise at 5 MHz, open loop and in the TIA's network; $from" $sizing] \
         benches/startup.sp [startup "* startup: start-up from an EN edge and releases from the rails; $from" $sizing] \
         benches/ramp.sp  [ramp "* ramp: start-up after a VDD ramp with EN tied high; $from" $sizing] \
-        benches/burst.sp [burst "* burst: start-up in each of 20 EN cycles, 5 us on and 5 us off; $from" $sizing]]
+        benches/burst.sp [burst "* burst: start-up in each of 20 EN cycles, 5 us on and 5 us off; $from" $sizing] \
+        benches/overload.sp [overload "* overload: a differential input of 2.8 times full scale for 2 us, then the recovery; $from" $sizing]]
 }
 
 # The TIA's network, as bench elements until lstia_fb is drawn (its pending row says so):
@@ -60,9 +61,17 @@ proc ::lustersizer::emit_benches::dut {sizing inst nets {vdd vdd} {en en} {start
             ".nodeset [join [lmap n [lsort -unique $nets] {string cat "v($n)=$vcm"}]] v($inst.o1p)=$o1_start v($inst.o1n)=$o1_start" \
             ".nodeset v($inst.xcm.vcms)=$vcm v($inst.xcm.vcmref)=$vcm v($inst.xcm.vpark)=$vcm" \
             "* the reference at its running state, away from the zero-current one" \
-            ".nodeset v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1"
+            ".nodeset v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1" \
+            {*}[detector_nodesets $inst]
     }
     return $out
+}
+
+# The node between the two sense devices of each rail detector, started near its pair's
+# tail, where it sits while the detector idles: both devices are off there, and left to the
+# solver the node sent the operating point at ff -40 C to ngspice's transient fallback.
+proc ::lustersizer::emit_benches::detector_nodesets {inst} {
+    return [list ".nodeset v($inst.xcm.dlm)={vdd-0.7} v($inst.xcm.dhm)=0.55"]
 }
 
 # The poly resistors' voltage coefficient lets ngspice settle on operating points far
@@ -136,17 +145,21 @@ proc ::lustersizer::emit_benches::tran_range_check {sizing {inst xdut} {suf ""}}
     bounds_check $sizing $inst $suf tran 0.5
 }
 
-# Control lines that every bench runs before its first operating point: ngspice's gmin at
-# 1e-10 S (its default is 1e-12), a conductance across each junction. At ff -40 C the
+# Control lines that every bench runs before its first operating point. ngspice's gmin goes
+# to 1e-10 S (its default is 1e-12), a conductance across each junction: at ff -40 C the
 # extracted cell's operating point otherwise left Newton's method and gmin stepping without
 # a solution in some decks, and ngspice's transient fallback then ran on (more than 5
 # CPU-minutes in bench cm, whose DC loop then ran through 1 MH) or ended off the operating
 # point (vocm 0.42 V in bench burst). 100 pS draws under 0.2 nA a junction; bench op
-# measures ipd at the default.
+# measures ipd at the default. itl2, the iterations each gmin or source step may take, goes
+# to 300 (its default is 50): at 50 the operating point at ff and sf -40 C still left gmin
+# stepping in benches op, noise, loop, cm, burst and overload, and the transient fallback
+# took minutes of CPU in bench op and ended on states up to 0.26 % apart in supply current.
 proc ::lustersizer::emit_benches::solver {} {
     return [list \
-        "* gmin of 1e-10 S for the operating points (lib/lustersizer/emit_benches.tcl, solver)" \
-        "option gmin=1e-10"]
+        "* gmin of 1e-10 S and 300 iterations a gmin step for the operating points" \
+        "* (lib/lustersizer/emit_benches.tcl, solver)" \
+        "option gmin=1e-10 itl2=300"]
 }
 
 # Control lines of bench op's starts from the rails: where Newton's method, gmin and source
@@ -213,6 +226,7 @@ proc ::lustersizer::emit_benches::op {title sizing} {
         "* gates; the one-DC-state check moves these start points to the rails" \
         ".param out_start=$vcm o1_start=$o1_start" \
         {*}[start_nodesets $sizing xdut "" "{out_start}" "{o1_start}"] \
+        {*}[detector_nodesets xdut] \
         "* the TIA's feedback resistors, each output back to the opposite input" \
         "rfp outp inn {rf}" \
         "rfn outn inp {rf}" \
@@ -474,19 +488,36 @@ proc ::lustersizer::emit_benches::cm {title sizing} {
     return "[join $out \n]\n"
 }
 
-# Input-referred spot noise at 5 MHz, lstia_ota open loop with the loads of ac_ol, Rf (the
-# parameter rf, 4 kOhm) in place of their 4 kOhm: one source vin across the differential
-# input (half of it on each side, in anti-phase), noise of v(outp, outn) referred to vin.
+# Input-referred spot noise at 5 MHz, twice, in one deck. vn_nv: lstia_ota open loop with
+# the loads of ac_ol, Rf (the parameter rf, 4 kOhm) in place of their 4 kOhm, one source vin
+# across the differential input (half of it on each side, in anti-phase), the noise of
+# v(outp, outn) referred to vin. vn_tia_nv: the same OTA in the TIA's network with Rf and Cf
+# noiseless, the noise referred to a source vts in series with inp. The parameter tia picks
+# the configuration: alterparam and reset re-read the deck, each element of the other one
+# set to 1 TOhm or 0 F. The large inductors close the DC loop in both.
 proc ::lustersizer::emit_benches::noise {title sizing} {
-    set out [list $title [params rf] {*}[common $sizing]]
+    variable tia
+    set cs [dict get $tia cs]
+    set out [list $title [params] ".param tia=0" \
+        ".param rol={rf + tia*1e12} rtia={rf + (1 - tia)*1e12} ctia={tia*cf} cstia={tia*$cs} cdrv={1 - tia}" \
+        {*}[common $sizing]]
     lappend out \
-        {*}[open_loop "{rf}"] \
-        "* vin across the differential input, half on each side through large capacitors" \
-        "vin vx 0 dc 0 ac 1" \
+        {*}[open_loop "{rol}"] \
+        "* open loop: vin across the differential input, half on each side through large capacitors" \
+        "vin vx 0 dc 0 ac {1 - tia}" \
         "esp sp 0 vx 0 0.5" \
         "esn sn 0 vx 0 -0.5" \
-        "cip sp inp 1" \
-        "cin sn inn 1" \
+        "cip sp inp {cdrv}" \
+        "cin sn inn {cdrv}" \
+        "* in the TIA: Rf (noiseless) and Cf from each output to the opposite input, Cs on each" \
+        "* input (on the network's side of vts), CL on each output as clp and cln above" \
+        "vts ina inp dc 0 ac {tia}" \
+        "rtp outp inn {rtia} noisy=0" \
+        "rtn outn ina {rtia} noisy=0" \
+        "ctp outp inn {ctia}" \
+        "ctn outn ina {ctia}" \
+        "csp ina 0 {cstia}" \
+        "csn inn 0 {cstia}" \
         ".control" \
         {*}[solver] \
         "op" \
@@ -496,6 +527,16 @@ proc ::lustersizer::emit_benches::noise {title sizing} {
         "* one point, at 5 MHz" \
         "let vn_nv = inoise_spectrum*1e9" \
         "print vn_nv" \
+        "* the TIA's network" \
+        "alterparam tia=1" \
+        "reset" \
+        {*}[solver] \
+        "op" \
+        {*}[range_check $sizing] \
+        "noise v(outp,outn) vts lin 1 5e6 5e6" \
+        "* the current plot: this analysis's spectrum (the first one's is noise1)" \
+        "let vn_tia_nv = inoise_spectrum*1e9" \
+        "print vn_tia_nv" \
         ".endc" \
         ".end"
     return "[join $out \n]\n"
@@ -789,6 +830,139 @@ proc ::lustersizer::emit_benches::burst {title sizing {run {}}} {
         {*}[cycles $cycles $period $on "(v(outp) + v(outn))/2" "(v(outp) - v(outn))" \
             "{\$p_on}.vocm_on_v" "{\$p_on}.vdm_on_mv/1e3"] \
         "print startup_us worst_cycle first_cycle_us" \
+        ".endc" \
+        ".end"]
+    return "[join $out \n]\n"
+}
+
+# Control lines that set OUT to the vector expression X at time T (seconds) of the
+# transient, interpolated between the points around T; the last point where the run stopped
+# before T. Every helper vector starts with va_.
+proc ::lustersizer::emit_benches::value_at {x t out} {
+    return [list \
+        "let va_t = time" \
+        "let va_n = length(va_t)" \
+        "let va_x = $x" \
+        "let va_k = vecmax((va_t le $t)*(vector(va_n) + 1)) - 1" \
+        "let $out = va_x\[va_k\]" \
+        "if va_k lt va_n - 1" \
+        "let $out = va_x\[va_k\] + ($t - va_t\[va_k\])/(va_t\[va_k + 1\] - va_t\[va_k\])*(va_x\[va_k + 1\] - va_x\[va_k\])" \
+        "end"]
+}
+
+# Control lines that set OUT to 1 when the vector expression DM is positive at every point of
+# the transient from T0 to T1 (seconds), and to 0, with an echo line, when it is not, when no
+# point lies in that window, or when the run stopped before T1. Every helper vector starts
+# with sg_.
+proc ::lustersizer::emit_benches::sign_held {dm t0 t1 out} {
+    return [list \
+        "let sg_t = time" \
+        "let sg_dm = $dm" \
+        "let sg_t1 = $t1" \
+        "let sg_in = (sg_t ge $t0)*(sg_t le sg_t1)" \
+        "let $out = 1" \
+        "if sg_t\[length(sg_t) - 1\] lt sg_t1 - 1e-12" \
+        "echo \"$out: the run stopped before the window's end; the figure is 0\"" \
+        "let $out = 0" \
+        "else" \
+        "if vecmax(sg_in) eq 0" \
+        "echo \"$out: no point of the run lies in the window; the figure is 0\"" \
+        "let $out = 0" \
+        "else" \
+        "if vecmax(sg_in*(sg_dm le 0)) gt 0" \
+        "echo \"$out: the differential output is not positive at every point of the window; the figure is 0\"" \
+        "let $out = 0" \
+        "end" \
+        "end" \
+        "end"]
+}
+
+# Overload: the differential input current I_UA for ON us from STEP us, then zero, each
+# edge 1 ns; the recovery window, AFTER us from the release, is twice the row's 2 us bound.
+# The drive has a mixer's compliance: a voltage step of I_UA times RS through RS into each
+# input, not an ideal current source (at ss -40 C the stage-2 source carries about 120 uA a
+# side, and an ideal source would drive the inputs past the rails). The sign is judged
+# from SIGN_AFTER us after the step's start. Transient limits by count: points at most,
+# and the largest step, ns.
+variable ::lustersizer::emit_benches::overload_run {i_ua 140 rs 5k step 0.1 on 2 after 4 sign_after 0.2 points 4000 tmax 20 trtol 1}
+
+# Bench overload: one copy of lstia_ota in the TIA, driven through a resistor into each
+# input from a source at that input's operating-point voltage, so the drive carries no
+# current until the step. The first operating point, with the resistors at 1 TOhm, gives the
+# enabled values and the inputs' voltages; the control block then sets the resistors and the
+# sources' levels, and the transient starts from the same state. (A 1 F capacitor in series
+# in place of this turned the solver's voltage tolerance into current: the differential
+# output jumped by 1 to 1.5 mV for tens of ns long after the recovery.) Prints sign_ok (1
+# when the differential output is positive, the input's sign, from SIGN_AFTER us after the
+# step to its end), vod_v at the step's end, iin_ua (the current the drive delivers into inp
+# at the step's end), and recover_us, the release timed as bench startup times its EN edge
+# against the enabled values; a run that does not recover within the window, or stops
+# before its end, prints the window's length.
+proc ::lustersizer::emit_benches::overload {title sizing} {
+    variable overload_run
+    dict with overload_run {}
+    set rs_ohm [expr {[string map {k e3} $rs]}]
+    set drive [format %g [expr {$i_ua * 1e-6 * $rs_ohm}]]
+    set t_on [expr {$step + $on}]
+    set tstop [expr {$t_on + $after}]
+    set pwl [lmap side {p n} {
+        string cat "\[ 0 \$&vd${side}_0 ${step}u \$&vd${side}_0 [expr {$step + 0.001}]u \$&vd${side}_1 ${t_on}u \$&vd${side}_1 [expr {$t_on + 0.001}]u \$&vd${side}_0 \]"
+    }]
+    set out [list $title \
+        ".param vdd=[::lustersizer::sizing::fmt [dict get $sizing vdd]]" \
+        [params] \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        {*}[dut $sizing xdut {inp inn outp outn outp outn}] \
+        {*}[network] \
+        "* the drive, $i_ua uA into inp and out of inn while the inputs hold their operating point:" \
+        "* $drive V through $rs into each input; the control block sets the levels and the resistors" \
+        "vdp dp 0 dc 0 pwl(0 0 1 0)" \
+        "vdn dn 0 dc 0 pwl(0 0 1 0)" \
+        "rdp dp inp 1e12" \
+        "rdn dn inn 1e12" \
+        ".control" \
+        {*}[solver] \
+        "* the operating point left Newton's method at ff -40 C, and ngspice's own transient" \
+        "* fallback ended 0.22 V off it (vocm_on_v 1.085 V), so the recovery never came back to it" \
+        {*}[settled_fallback] \
+        "op" \
+        {*}[range_check $sizing] \
+        "* the enabled values, no input" \
+        "let vocm_on_v = (v(outp) + v(outn))/2" \
+        "let vdm_on_mv = (v(outp) - v(outn))*1e3" \
+        "print vocm_on_v vdm_on_mv" \
+        "set p_on = \$curplot" \
+        "let vdp_0 = v(inp)" \
+        "let vdn_0 = v(inn)" \
+        "let vdp_1 = vdp_0 + $drive" \
+        "let vdn_1 = vdn_0 - $drive" \
+        "alter @vdp\[dc\] = \$&vdp_0" \
+        "alter @vdn\[dc\] = \$&vdn_0" \
+        "alter @rdp\[resistance\] = $rs_ohm" \
+        "alter @rdn\[resistance\] = $rs_ohm" \
+        "* the step from ${step} us to ${t_on} us" \
+        "alter @vdp\[pwl\] = [lindex $pwl 0]" \
+        "alter @vdn\[pwl\] = [lindex $pwl 1]" \
+        "* the truncation-error bound of the step (ngspice's default is 7), as in bench startup" \
+        "option trtol=$trtol" \
+        "* a limit by count: the transient stops after $points points" \
+        "stop after $points" \
+        "tran ${tmax}n ${tstop}u 0 ${tmax}n" \
+        "let points = length(time)" \
+        "print points" \
+        {*}[tran_range_check $sizing] \
+        "let cm_ov = (v(outp) + v(outn))/2" \
+        "let dm_ov = v(outp) - v(outn)" \
+        "* the waveforms, in the run's folder, for a second reading (studies/overload/read_raw.tcl)" \
+        "set filetype=ascii" \
+        "write overload.raw cm_ov dm_ov" \
+        "* at the step's end: the differential output, and the drive's current into inp" \
+        {*}[value_at dm_ov ${t_on}e-6 vod_v] \
+        {*}[value_at "(v(dp) - v(inp))/$rs_ohm*1e6" ${t_on}e-6 iin_ua] \
+        {*}[sign_held dm_ov [format %g [expr {$step + $sign_after}]]e-6 ${t_on}e-6 sign_ok] \
+        {*}[settle cm_ov dm_ov "{\$p_on}.vocm_on_v" "{\$p_on}.vdm_on_mv/1e3" ${t_on}e-6 ${tstop}e-6 recover_us] \
+        "print sign_ok vod_v iin_ua recover_us" \
         ".endc" \
         ".end"]
     return "[join $out \n]\n"

@@ -18,12 +18,12 @@ namespace eval ::lustersizer::emit_layout {
     variable prow {
         left  {xs2p_m_src m_dh_p m_cm_fp m_cm_s m_cm_tail_s m_b2_p m_pd_pb2 m_ref_pb m_ref_pa m_pd_pref m_st_ld m_en_p}
         core  {m_in_p_p m_tail_p m_in_p_n}
-        right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_s m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp m_vr_p}
+        right {xs2n_m_src m_dh_n m_cm_fn m_cm_r m_cm_tail_r m_dl_t m_dl_sp m_dl_sn m_dl_r m_dh_ld m_dh_b m_cm_pld m_pd_pcm m_pd_dh m_rf_sp m_vr_p}
     }
     variable nrow {
         left  {xs2p_c_z xs2p_r_z xs2p_m_cs xs2p_m_pd_o1 r_sen_p c_sen_p m_cm_ld_s m_dl_p r_ref m_ref_nb m_ref_na m_st_sense m_st_kick m_b2_n m_en_n m_pd_nref m_pd_st r_rf_1 r_rf_2 r_dv_1 r_vr_p}
         core  {m_in_n_p m_tail_n m_in_n_n}
-        right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_s m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2 m_vr_n r_vr_n}
+        right {xs2n_c_z xs2n_r_z xs2n_m_cs xs2n_m_pd_o1 r_sen_n c_sen_n m_cm_ld_r m_dl_n m_dl_c r_cm_deg m_cm_mir m_pd_ncmr m_dh_t m_dh_sp m_dh_sn m_dh_r m_dl_ld m_dl_b m_pd_cms m_pd_dl m_pd_park m_pd_ncm r_rf_3 r_rf_4 m_rf_sn r_dv_2 m_vr_n r_vr_n}
     }
 }
 

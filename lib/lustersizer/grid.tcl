@@ -5,7 +5,8 @@
 namespace eval ::lustersizer::grid {
     # Lengths run from each device's shortest legal L to 4 um. VDS and VSB reach past the
     # first cut's range because the mended block puts its rail detectors there: m_dh_r at
-    # VDS 1.33 V and m_dl_s at VSB 1.0 V (schematic, seven locked corners).
+    # VDS 1.33 V and the low-rail detector's sense side at VSB 1.0 V (schematic, seven locked
+    # corners).
     variable grids {
         full {
             devices {

@@ -88,7 +88,7 @@ namespace eval ::lustersizer::topology {
             }
         }
         lstia_ota_cmfb {
-            about "common-mode feedback on both stage-1 tails with input common-mode feed-forward, common-mode reference, detector ladder, rail detectors"
+            about "common-mode feedback on both stage-1 tails with input common-mode feed-forward, common-mode reference, detector ladder, rail detectors that act on a latch only (both outputs near one rail)"
             ports {
                 vdd  "supply"
                 vss  "ground"
@@ -136,7 +136,8 @@ namespace eval ::lustersizer::topology {
                 {r_dv_1     res  {vdd vpark vss}      "parking divider, always on, upper"}
                 {r_dv_2     res  {vpark vss vss}      "parking divider, always on, lower"}
                 {m_dl_t     pfet {tdl pref vdd vdd}   "low-rail detector: pair tail"}
-                {m_dl_s     pfet {dl vcms tdl vdd}    "low-rail detector: sense side, takes the tail when vcms falls below vlo"}
+                {m_dl_sp    pfet {dlm cmsp tdl vdd}   "low-rail detector: sense side, in series with m_dl_sn: takes the tail only when both outputs fall below vlo"}
+                {m_dl_sn    pfet {dl cmsn dlm vdd}    "low-rail detector: sense side, the outn half"}
                 {m_dl_r     pfet {vss vlo tdl vdd}    "low-rail detector: threshold side"}
                 {m_dl_ld    nfet {dl dl vss vss}      "low-rail detector: diode"}
                 {m_dl_p     nfet {o1p dl vss vss}     "low-rail detector: pulls o1p down"}
@@ -144,7 +145,8 @@ namespace eval ::lustersizer::topology {
                 {m_dl_c     nfet {ncmr dl vss vss}    "low-rail detector: pulls the reference-side diode down, the pfet tail off"}
                 {m_dl_b     nfet {dl nref vss vss}    "low-rail detector: bleeds the pair's leakage off the diode node, so that the pulls stay off until it trips"}
                 {m_dh_t     nfet {tdh nref vss vss}   "high-rail detector: pair tail"}
-                {m_dh_s     nfet {dh vcms tdh vss}    "high-rail detector: sense side, takes the tail when vcms rises above vhi"}
+                {m_dh_sp    nfet {dhm cmsp tdh vss}   "high-rail detector: sense side, in series with m_dh_sn: takes the tail only when both outputs rise above vhi"}
+                {m_dh_sn    nfet {dh cmsn dhm vss}    "high-rail detector: sense side, the outn half"}
                 {m_dh_r     nfet {vdd vhi tdh vss}    "high-rail detector: threshold side"}
                 {m_dh_ld    pfet {dh dh vdd vdd}      "high-rail detector: diode"}
                 {m_dh_p     pfet {o1p dh vdd vdd}     "high-rail detector: pulls o1p up"}

@@ -12,61 +12,9 @@
 # bench interpolates the band's edge). Prints, a start a line: name, bench figure, this
 # reading, their difference in %. Exits 1 when a difference exceeds 5 %, 2 on bad input.
 
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib lustersizer emit_benches.tcl]
-
-proc fail {msg} {
-    puts stderr "read_raw: $msg"
-    exit 2
-}
-
-proc slurp {path} {
-    if {![file readable $path]} { fail "$path: cannot read" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# The printed figure NAME of LOG, which must be printed once.
-proc figure {log name path} {
-    set hits [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log]
-    if {[llength $hits] != 2 || ![string is double -strict [lindex $hits 1]]} {
-        fail "$path: no single '$name = number' line"
-    }
-    return [lindex $hits 1]
-}
-
-# An ASCII raw file: a dict of vector name -> list of values, time included.
-proc read_raw {path} {
-    set text [slurp $path]
-    if {![regexp {No\. Variables:\s*(\d+)} $text -> nvar] || ![regexp {No\. Points:\s*(\d+)} $text -> npts]} {
-        fail "$path: no variable or point count (not an ngspice ASCII raw file)"
-    }
-    set at [string first "Variables:\n" $text]
-    set vat [string first "\nValues:\n" $text]
-    if {$at < 0 || $vat < 0} { fail "$path: no Variables or Values section" }
-    set names {}
-    foreach line [lrange [split [string range $text $at $vat] \n] 1 end] {
-        if {[llength $line] >= 2} { lappend names [lindex $line 1] }
-    }
-    if {[llength $names] != $nvar} { fail "$path: $nvar variables announced, [llength $names] named" }
-    set values [string range $text [expr {$vat + 9}] end]
-    if {[llength $values] != $npts * ($nvar + 1)} {
-        fail "$path: [llength $values] numbers for $npts points of $nvar variables (truncated?)"
-    }
-    set out [dict create]
-    foreach n $names { dict set out $n {} }
-    for {set p 0} {$p < $npts} {incr p} {
-        set base [expr {$p * ($nvar + 1)}]
-        if {[lindex $values $base] != $p} { fail "$path: point $p is numbered [lindex $values $base]" }
-        for {set k 0} {$k < $nvar} {incr k} {
-            set x [lindex $values [expr {$base + 1 + $k}]]
-            if {![string is double -strict $x]} { fail "$path: point $p: '$x' is not a number" }
-            dict lappend out [lindex $names $k] $x
-        }
-    }
-    return $out
-}
+set studies [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname $studies] lib lustersizer emit_benches.tcl]
+source [file join $studies raw_file.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh studies/start_up/read_raw.tcl RUN_FOLDER"
@@ -81,18 +29,19 @@ if {[llength $benches] != 1} {
 }
 set bench [lindex $benches 0]
 set log [slurp [file join $dir run.log]]
-set raw [read_raw [file join $dir $bench.raw]]
+set rawpath [file join $dir $bench.raw]
+set raw [read_raw $rawpath]
 set refcm [figure $log vocm_on_v [file join $dir run.log]]
 set refdm [expr {[figure $log vdm_on_mv [file join $dir run.log]] / 1e3}]
 set window [dict get $::lustersizer::emit_benches::startup_run window]
-set time [dict get $raw time]
+set time [vector $raw time $rawpath]
 set worst 0
 dict for {name c} [::lustersizer::emit_benches::raw_starts $bench] {
     set t0 [expr {[dict get $c at] * 1e-6}]
     set t1 [expr {$t0 + $window * 1e-6}]
     set bench [figure $log ${name}_us [file join $dir run.log]]
-    set cm [dict get $raw cm_$name]
-    set dm [dict get $raw dm_$name]
+    set cm [vector $raw cm_$name $rawpath]
+    set dm [vector $raw dm_$name $rawpath]
     set last -1
     set end -1
     for {set p 0} {$p < [llength $time]} {incr p} {

@@ -16,7 +16,7 @@ Emitted from the sizing into `build/views/benches/` (committed copies in `benche
 `signoff run` runs each at the seven locked corners on the extracted layout. Until
 `lstia_fb` is drawn, the TIA's Rf (4 kOhm), Cf (2.2 pF), Cs (5 pF) and CL (1 pF) are bench
 elements; Rf and Cf are the deck parameters `rf` and `cf` of the benches that hold them (op,
-loop, cm, noise, startup, ramp, burst), so a run can set them (`signoff sim ... --at
+loop, cm, noise, startup, ramp, burst, overload), so a run can set them (`signoff sim ... --at
 rf=7.5k`). Every waveform and every range check follows the supply `{vdd}`.
 
 | bench | prints | rows |
@@ -25,7 +25,8 @@ rf=7.5k`). Every waveform and every range check follows the supply `{vdd}`.
 | ac_ol | open-loop differential gain, unity-gain frequency | gain_ol |
 | loop | phase margin and crossover of the differential loop and of the whole common-mode loop (Middlebrook's double injection at both OTA outputs; 0 and an echo line for no crossover, two, or positive feedback at 1 kHz) | pm_dm, pm_cm |
 | cm | signed common-mode gain of stage 1 `a1cm_vv`, the loop through Rf and the CMFB loop at 10 Hz, and their ratio `cmfb_over_rf`, all in the TIA's network with every loop closed: two AC runs (a common-mode current into the inputs, a voltage in series with the sense ports) give the coefficients of stage 1 and of the OTA in the input and the sensed common mode | stage1_cm_gain (stretch); stage1_cm_gain_supply, the same at 1.71 and 1.89 V, with a goal of at least 0 |
-| noise | input-referred spot noise at 5 MHz | noise |
+| noise | input-referred spot noise at 5 MHz: `vn_nv` open loop with Rf as the load, `vn_tia_nv` in the TIA's network (Rf and Cf noiseless, referred to a source in series with inp); one deck, the parameter `tia` picks the network | noise; noise_tia, with a goal of at most 6 nV/rtHz |
+| overload | one copy in the TIA, a 140 uA differential input (2.8 times full scale) for 2 us through 5 kOhm into each input from a source at the input's operating point, then zero for 4 us: `sign_ok` (1 when the differential output is positive from 0.2 us after the step to its end), `vod_v` and `iin_ua` at the step's end, and `recover_us`, the release timed as startup times its EN edge (the window's length, 4 us, where the band does not hold at its end) | goals overload_sign at least 1, overload_recovery at most 2 us |
 | startup | five copies of the cell in the TIA, one transient: `startup_us` from an EN edge; `out_lo_us`, `out_hi_us`, `o1_lo_us`, `o1_hi_us` after the outputs or the stage-1 outputs are released from 0 V or the supply (`.ic` without `uic`), and the released node 10 ps after t = 0. Each is the last time the output common mode lies outside 1 % of its value at the deck's own operating point, or the differential output outside 1 mV, or the window's length (4 us) where the band does not hold at its end | startup; goals out_lo_us, out_hi_us, o1_lo_us, o1_hi_us at most 2 us |
 | ramp | one copy in the TIA, its supply and EN ramped from 0 V over 1 us: `ramp_us`, timed as startup times its starts from the end of the ramp | goal ramp_us at most 2 us |
 | burst | 20 EN cycles, 5 us off then 5 us on, each on-window timed as startup times its EN edge; the worst cycle's figure `startup_us`, its number `worst_cycle`, and the first cycle's | burst_startup |
@@ -59,11 +60,11 @@ figure at one of the run's cases (lib/lustersizer/crossings.tcl).
 
 | run | benches | corners | supply and network |
 |---|---|---|---|
-| supply | op, cm, loop | all 19 | 1.71, 1.8 and 1.89 V |
+| supply | op, cm, loop, overload | all 19 | 1.71, 1.8 and 1.89 V |
 | crossing | ac_ol, noise, startup, ramp | the 12 crossing corners | 1.8 V |
 | low_supply | startup, ramp | the 7 locked corners | 1.71 V |
-| rf_cf_scaled | loop, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept) |
-| rf_cf_kept | op, loop, noise, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 2.2 pF (op and noise hold no Cf) |
+| rf_cf_scaled | loop, noise, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept) |
+| rf_cf_kept | op, loop, noise, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 2.2 pF (op holds no Cf) |
 
 `tclsh bin/lustersizer crossings RUN ...` runs some of them. `studies/crossings/` keeps the
 last run's table and its figures.
@@ -236,6 +237,9 @@ with that check on.
 | `studies/first_cut/run.sh DECK [CORNER TEMP ...]` | a schematic study deck of the first cut, at 15 corners unless corners are given (studies/first_cut/README.md); not a sign-off |
 | `signoff sim studies/start_up/study.toml pull --schematic` | the rail detectors' pull against the stage-1 tail current at the seven corners (ratios.pull_over_tail of the sizing) |
 | `tclsh studies/start_up/read_raw.tcl build/signoff/lstia/spec/startup/tt_27` | the start-up figures of a run of bench startup or ramp read a second way from the waveforms it wrote (exit 1 beyond 5 %) |
+| `tclsh studies/overload/read_raw.tcl build/signoff/lstia/spec/overload/tt_27` | sign_ok and recover_us of a run of bench overload read a second way from the waveforms it wrote (exit 1 on another sign, or beyond 5 % and 0.01 us) |
+| `tclsh studies/overload/table.tcl build/signoff/lstia/spec/values.csv` | the overload and noise_tia rows a corner, and the worst corner of each |
+| `signoff sim studies/noise_tia/study.toml noise_tia_hand --corner tt_27 --schematic`, then `tclsh studies/noise_tia/hand_sum.tcl RUN_FOLDER` | vn_tia_nv summed by hand from the operating point and the noise table (exit 1 beyond 20 %) |
 
 ## Folders
 
@@ -251,5 +255,5 @@ with that check on.
 | `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `pending`; `first_cut_study.toml`, a study configuration CI never runs | yes |
 | `tests/` | the tcltest suite; `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl`, and the small tables in `tests/cases/tables/`, made by the tool | yes |
 | `doc/` | `design_review.rst`: the design review's findings and what covers each | yes |
-| `studies/` | study decks and their second computations, not signed off (`first_cut/`, `common_mode/`, `start_up/`) | yes |
+| `studies/` | study decks and their second computations, not signed off (`first_cut/`, `common_mode/`, `start_up/`, `crossings/`, `overload/`, `noise_tia/`) | yes |
 | `build/` | everything built: views, GDS, extraction, the tables, run folders, the tests' scratch folders | no |
