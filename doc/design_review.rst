@@ -1046,15 +1046,15 @@ mechanism away instead of relying on that margin.
        the outputs); every start-up goal held (o1_lo_us 1.27 us at sf_m40); area 60414
        um2 (57899 before).
 
-The change was reviewed within the design only, against what series sense devices could
-break. The sense devices now load the outputs rather than the sense resistors' middle node
-(pm_dm 1 deg lower, above). A detector no longer frees a block whose outputs sit at
-opposite rails, which the differential loop's negative feedback does not hold without an
-input; bench op's one-DC-state check starts from both outputs at one rail, as before. The
-node between the two sense devices has no DC path while the detector idles, which the
-solver found hard at ff -40 C (last table). The trip points move by the second device's
-drop; the start-ups from the rails held their goals at every locked corner (o1_lo_us 1.27
-us, sf_m40).
+No reviewer outside the design took part. What series sense devices could break, and
+where each stands, follows. The sense devices now load the outputs rather than the sense
+resistors' middle node (pm_dm 1 deg lower, above). A detector no longer frees a block
+whose outputs sit at opposite rails, which the differential loop's negative feedback does
+not hold without an input; bench op's one-DC-state check starts from both outputs at one
+rail, as before. The node between the two sense devices has no DC path while the
+detector idles, which the solver found hard at ff -40 C (last table). The trip points
+move by the second device's drop; the start-ups from the rails held their goals at every
+locked corner (o1_lo_us 1.27 us, sf_m40).
 
 .. list-table:: Bench changes found on the way, and what covers each
    :header-rows: 1

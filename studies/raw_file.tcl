@@ -1,8 +1,8 @@
 # raw_file.tcl -- ngspice ASCII raw files and the figures of a run's log, for the second
-# readings of studies/start_up and studies/overload. Bad input ends the script with exit 2.
+# computations under studies/. Bad input ends the script with exit 2.
 
 proc fail {msg} {
-    puts stderr "read_raw: $msg"
+    puts stderr "[file rootname [file tail $::argv0]]: $msg"
     exit 2
 }
 

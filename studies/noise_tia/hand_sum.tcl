@@ -3,27 +3,7 @@ foreach stage {grid table_file lookup} {
     source [file join $root lib lustersizer $stage.tcl]
 }
 
-proc fail {message} {
-    puts stderr "hand_sum: $message"
-    exit 2
-}
-
-proc slurp {path} {
-    if {![file readable $path]} { fail "$path: cannot read" }
-    set chan [open $path]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-# the figure NAME, printed once in LOG
-proc figure {log name path} {
-    set hits [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log]
-    if {[llength $hits] != 2 || ![string is double -strict [lindex $hits 1]]} {
-        fail "$path: no single '$name = number' line"
-    }
-    return [lindex $hits 1]
-}
+source [file join $root studies raw_file.tcl]
 
 # complex numbers as {re im}
 proc cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }

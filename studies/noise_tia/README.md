@@ -52,9 +52,8 @@ inputs are driven through 1 F, and the factor is 1.
 
 ## Results
 
-Corner tt_27, one ngspice thread. The views were emitted from specs/lstia_ota.sizing at git
-blob 96e3532 (the rail detectors' sense devices split, CZ 29 um x 29 um), giving the cell
-netlist blob 197684e and build/views/benches/noise.sp blob b88bc13.
+Corner tt_27, one ngspice thread, on the views of commit 0dfdee4 (the rail detectors'
+sense devices split, CZ 29 um x 29 um).
 
 | figure | deck | view | nV/rtHz | command |
 |---|---|---|---|---|
