@@ -1023,9 +1023,10 @@ corner.
 
 Before the mend the block of 76aed18 already held the sign at the seven locked corners,
 at 1.71 and 1.89 V: after the crossings work (the reference from a replica of the stage-1
-stack, wider pairs) the outputs' mean stayed at 0.82 V or more through the step at ss_m40, where the stage-2 source runs out (vod_v 0.567 V where 1.12 V is due,
-the drive's current 107.9 uA). Its detectors still sensed the mean, so the mend takes the
-mechanism away instead of relying on that margin.
+stack, wider pairs) the outputs' mean rose 12 to 25 mV through the step at ss_m40, where
+the stage-2 source runs out (vod_v 0.567 V where 1.12 V is due, the drive's current
+107.9 uA). Its detectors still sensed the mean, so the mend takes the mechanism away
+instead of relying on that margin.
 
 .. list-table:: Attempts on the overload
    :header-rows: 1
@@ -1063,13 +1064,16 @@ locked corner (o1_lo_us 1.27 us, sf_m40).
    * - Change
      - Failing case without it
      - Covered by
-   * - The overload's drive from sources set to the inputs' operating-point voltages,
-       through resistors that are 1 TOhm for the first operating point
+   * - The overload's drive from controlled sources that copy a node held at each input's
+       DC voltage (1 GOhm and 1 F), the step riding on them, so that the first operating
+       point and the transient's are of one circuit
      - Through 1 F in series, the solver's voltage tolerance became current: the
        differential output jumped by 1 to 1.5 mV for tens of ns long after the recovery,
        and recover_us read 0.82 to 3.54 us at tt_27, ff_125 and fs_125 (1.71, 1.8 and
-       1.89 V)
-     - Row overload_recovery
+       1.89 V). With the sources' levels and the resistors set between the two operating
+       points, the transient's converged at fs 125 C, 1.89 V on a state no circuit
+       reaches (the outputs at -0.69 V), which voided the run
+     - Rows overload_sign and overload_recovery; run supply of `make crossings`
    * - ngspice's itl2 at 300 in every bench (the iterations of a gmin or source step)
      - At 50, the operating points at ff and sf -40 C left gmin stepping for the
        transient fallback in benches op, noise, loop, cm, burst and overload; bench op's

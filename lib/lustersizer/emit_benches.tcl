@@ -887,17 +887,19 @@ proc ::lustersizer::emit_benches::sign_held {dm t0 t1 out} {
 variable ::lustersizer::emit_benches::overload_run {i_ua 140 rs 5k step 0.1 on 2 after 4 sign_after 0.2 points 4000 tmax 20 trtol 1}
 
 # Bench overload: one copy of lstia_ota in the TIA, driven through a resistor into each
-# input from a source at that input's operating-point voltage, so the drive carries no
-# current until the step. The first operating point, with the resistors at 1 TOhm, gives the
-# enabled values and the inputs' voltages; the control block then sets the resistors and the
-# sources' levels, and the transient starts from the same state. (A 1 F capacitor in series
-# in place of this turned the solver's voltage tolerance into current: the differential
-# output jumped by 1 to 1.5 mV for tens of ns long after the recovery.) Prints sign_ok (1
-# when the differential output is positive, the input's sign, from SIGN_AFTER us after the
-# step to its end), vod_v at the step's end, iin_ua (the current the drive delivers into inp
-# at the step's end), and recover_us, the release timed as bench startup times its EN edge
-# against the enabled values; a run that does not recover within the window, or stops
-# before its end, prints the window's length.
+# input from a source that follows that input's operating-point voltage, so the drive
+# carries no current until the step: a controlled source copies a node that 1 GOhm and 1 F
+# hold at the input's DC voltage (a time constant of 30 years), and the step rides on it.
+# The circuit is the same for the first operating point and the transient's, so both start
+# alike. (Setting the sources' levels and the resistors between the two let the transient's
+# operating point at fs 125 C, 1.89 V, converge on a state no circuit reaches, the outputs
+# at -0.69 V; a 1 F capacitor in series with the drive turned the solver's voltage tolerance
+# into current, the differential output jumping by 1 to 1.5 mV long after the recovery.)
+# Prints sign_ok (1 when the differential output is positive, the input's sign, from
+# SIGN_AFTER us after the step to its end), vod_v at the step's end, iin_ua (the current the
+# drive delivers into inp at the step's end), and recover_us, the release timed as bench
+# startup times its EN edge against the enabled values; a run that does not recover within
+# the window, or stops before its end, prints the window's length.
 proc ::lustersizer::emit_benches::overload {title sizing} {
     variable overload_run
     dict with overload_run {}
@@ -905,8 +907,8 @@ proc ::lustersizer::emit_benches::overload {title sizing} {
     set drive [format %g [expr {$i_ua * 1e-6 * $rs_ohm}]]
     set t_on [expr {$step + $on}]
     set tstop [expr {$t_on + $after}]
-    set pwl [lmap side {p n} {
-        string cat "\[ 0 \$&vd${side}_0 ${step}u \$&vd${side}_0 [expr {$step + 0.001}]u \$&vd${side}_1 ${t_on}u \$&vd${side}_1 [expr {$t_on + 0.001}]u \$&vd${side}_0 \]"
+    set pwl [lmap sign {"" -} {
+        string cat "\[ 0 0 ${step}u 0 [expr {$step + 0.001}]u $sign$drive ${t_on}u $sign$drive [expr {$t_on + 0.001}]u 0 \]"
     }]
     set out [list $title \
         ".param vdd=[::lustersizer::sizing::fmt [dict get $sizing vdd]]" \
@@ -916,15 +918,21 @@ proc ::lustersizer::emit_benches::overload {title sizing} {
         {*}[dut $sizing xdut {inp inn outp outn outp outn}] \
         {*}[network] \
         "* the drive, $i_ua uA into inp and out of inn while the inputs hold their operating point:" \
-        "* $drive V through $rs into each input; the control block sets the levels and the resistors" \
-        "vdp dp 0 dc 0 pwl(0 0 1 0)" \
-        "vdn dn 0 dc 0 pwl(0 0 1 0)" \
-        "rdp dp inp 1e12" \
-        "rdn dn inn 1e12" \
+        "* $drive V through $rs into each input, on a copy of the input's DC voltage" \
+        "rhp inp hp 1e9" \
+        "rhn inn hn 1e9" \
+        "chp hp 0 1" \
+        "chn hn 0 1" \
+        "ehp dpb 0 hp 0 1" \
+        "ehn dnb 0 hn 0 1" \
+        "vdp dp dpb dc 0 pwl(0 0 1 0)" \
+        "vdn dn dnb dc 0 pwl(0 0 1 0)" \
+        "rdp dp inp $rs" \
+        "rdn dn inn $rs" \
         ".control" \
         {*}[solver] \
-        "* the operating point left Newton's method at ff -40 C, and ngspice's own transient" \
-        "* fallback ended 0.22 V off it (vocm_on_v 1.085 V), so the recovery never came back to it" \
+        "* where Newton's method and gmin and source stepping miss, the transient fallback runs" \
+        "* long enough to settle (bench op's)" \
         {*}[settled_fallback] \
         "op" \
         {*}[range_check $sizing] \
@@ -933,14 +941,6 @@ proc ::lustersizer::emit_benches::overload {title sizing} {
         "let vdm_on_mv = (v(outp) - v(outn))*1e3" \
         "print vocm_on_v vdm_on_mv" \
         "set p_on = \$curplot" \
-        "let vdp_0 = v(inp)" \
-        "let vdn_0 = v(inn)" \
-        "let vdp_1 = vdp_0 + $drive" \
-        "let vdn_1 = vdn_0 - $drive" \
-        "alter @vdp\[dc\] = \$&vdp_0" \
-        "alter @vdn\[dc\] = \$&vdn_0" \
-        "alter @rdp\[resistance\] = $rs_ohm" \
-        "alter @rdn\[resistance\] = $rs_ohm" \
         "* the step from ${step} us to ${t_on} us" \
         "alter @vdp\[pwl\] = [lindex $pwl 0]" \
         "alter @vdn\[pwl\] = [lindex $pwl 1]" \

@@ -21,22 +21,23 @@ once the class-A stage 2 runs out of source current (design review, finding 21).
 ## Results
 
 Extracted layout, seven locked corners, `signoff sim signoff/lstia.toml overload noise`.
-Before: the circuit of commit 76aed18 with this bench (its solver still at ngspice's itl2
-of 50). After: the commit that splits the detectors' sense devices.
+Before: the circuit of commit 76aed18 with this bench as first written (its solver still
+at ngspice's itl2 of 50, the drive's levels and resistors set between the two operating
+points, which puts iin_ua about 0.2 uA higher). After: the circuit and bench as committed.
 
 | corner | sign_ok before / after | vod_v (V) | iin_ua (uA) | recover_us (us) | vn_tia_nv (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt_27 | 1 / 1 | 1.116 / 1.116 | 139.8 / 139.8 | 0.059 / 0.059 | 4.749 / 4.749 |
-| ss_125 | 1 / 1 | 1.115 / 1.115 | 139.8 / 139.8 | 0.065 / 0.065 | 5.851 / 5.853 |
-| ss_m40 | 1 / 1 | 0.567 / 0.567 | 107.9 / 107.9 | 0.109 / 0.096 | 4.382 / 4.383 |
-| ff_125 | 1 / 1 | 1.116 / 1.116 | 139.8 / 139.8 | 0.045 / 0.045 | 5.132 / 5.133 |
-| ff_m40 | 1 / 1 | 1.116 / 1.116 | 139.8 / 139.8 | 0.038 / 0.038 | 3.789 / 3.789 |
-| sf_m40 | 1 / 1 | 0.916 / 0.916 | 129.1 / 129.1 | 0.075 / 0.068 | 4.079 / 4.079 |
-| fs_125 | 1 / 1 | 1.115 / 1.115 | 139.7 / 139.7 | 0.058 / 0.058 | 5.574 / 5.574 |
+| tt_27 | 1 / 1 | 1.116 / 1.116 | 139.8 / 139.6 | 0.059 / 0.059 | 4.749 / 4.749 |
+| ss_125 | 1 / 1 | 1.115 / 1.115 | 139.8 / 139.6 | 0.065 / 0.065 | 5.851 / 5.853 |
+| ss_m40 | 1 / 1 | 0.567 / 0.564 | 107.9 / 107.5 | 0.109 / 0.096 | 4.382 / 4.383 |
+| ff_125 | 1 / 1 | 1.116 / 1.116 | 139.8 / 139.6 | 0.045 / 0.045 | 5.132 / 5.133 |
+| ff_m40 | 1 / 1 | 1.116 / 1.116 | 139.8 / 139.6 | 0.038 / 0.038 | 3.789 / 3.789 |
+| sf_m40 | 1 / 1 | 0.916 / 0.914 | 129.1 / 128.8 | 0.075 / 0.068 | 4.079 / 4.079 |
+| fs_125 | 1 / 1 | 1.115 / 1.115 | 139.7 / 139.5 | 0.058 / 0.058 | 5.574 / 5.574 |
 
 At ss_m40 and sf_m40 the stage-2 source cannot carry the full current into Rf, the inputs
 leave their operating point and the drive's current falls (107.9 and 129.1 uA); the sign
-holds and the outputs' mean stays at 0.82 V or more. The circuit of 76aed18 also held the
+holds, and the outputs' mean moves 25 mV at most from its enabled value (ss_m40). The circuit of 76aed18 also held the
 sign at 1.71 and 1.89 V at the seven corners and at the twelve crossing corners at 1.71 V
 (recover_us 0.113 us at most, `--at vdd=1.71,1.89` and `signoff/crossings.toml`). The
 supply current does not change (idd 0.943 mA at ff_125 before and after).
@@ -45,8 +46,9 @@ supply current does not change (idd 0.943 mA at ff_125 before and after).
 
 `read_raw.tcl` works sign_ok and recover_us out again from `overload.raw`, which the bench
 writes, testing each point in Tcl and taking the recovery at the midpoint between the last
-point out of band and the next one. On the seven runs of the commit of the change both
-readings give sign_ok 1, and recover_us agrees within 3.5 % (0.0021 us at most).
+point out of band and the next one. On the seven runs of the table above both readings give
+sign_ok 1, and recover_us agrees within 0.0034 us (5.5 % at tt_27, inside the 0.01 us
+floor of the rule; 4.5 % or less at the other corners).
 `table.tcl` prints the rows overload_sign, overload_recovery and noise_tia of a
 values.csv, a line a corner, and the worst corner of each.
 
