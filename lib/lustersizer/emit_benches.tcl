@@ -886,30 +886,28 @@ proc ::lustersizer::emit_benches::sign_held {dm t0 t1 out} {
 # and the largest step, ns.
 variable ::lustersizer::emit_benches::overload_run {i_ua 140 rs 5k step 0.1 on 2 after 4 sign_after 0.2 points 4000 tmax 20 trtol 1}
 
-# Bench overload: one copy of lstia_ota in the TIA, driven through a resistor into each
-# input from a source that follows that input's operating-point voltage, so the drive
-# carries no current until the step: a controlled source copies a node that 1 GOhm and 1 F
-# hold at the input's DC voltage (a time constant of 30 years), and the step rides on it.
-# The circuit is the same for the first operating point and the transient's, so both start
-# alike. (Setting the sources' levels and the resistors between the two let the transient's
-# operating point at fs 125 C, 1.89 V, converge on a state no circuit reaches, the outputs
-# at -0.69 V; a 1 F capacitor in series with the drive turned the solver's voltage tolerance
-# into current, the differential output jumping by 1 to 1.5 mV long after the recovery.)
-# Prints sign_ok (1 when the differential output is positive, the input's sign, from
-# SIGN_AFTER us after the step to its end), vod_v at the step's end, iin_ua (the current the
-# drive delivers into inp at the step's end), and recover_us, the release timed as bench
-# startup times its EN edge against the enabled values; a run that does not recover within
-# the window, or stops before its end, prints the window's length.
+# Bench overload: one copy of lstia_ota in the TIA, driven by a floating voltage step in
+# series with RS into each input, so the drive carries no current at DC whatever the inputs'
+# operating point, and the same circuit serves the first operating point and the
+# transient's. (A drive from sources at each input's own operating-point voltage needed
+# either levels set between the two operating points, which let the transient's converge at
+# fs 125 C, 1.89 V on a state no circuit reaches, the outputs at -0.69 V, or nodes held by
+# 1 GOhm and 1 F, which ngspice's transient fallback could not settle at sf -40 C, 1.71 V;
+# a 1 F capacitor in series with the drive turned the solver's voltage tolerance into
+# current, the differential output jumping by 1 to 1.5 mV long after the recovery.) Prints
+# sign_ok (1 when the differential output is positive, the input's sign, from SIGN_AFTER us
+# after the step to its end), vod_v at the step's end, iin_ua (the current the drive
+# delivers into inp at the step's end), and recover_us, the release timed as bench startup
+# times its EN edge against the enabled values; a run that does not recover within the
+# window, or stops before its end, prints the window's length.
 proc ::lustersizer::emit_benches::overload {title sizing} {
     variable overload_run
     dict with overload_run {}
     set rs_ohm [expr {[string map {k e3} $rs]}]
-    set drive [format %g [expr {$i_ua * 1e-6 * $rs_ohm}]]
+    set drive [format %g [expr {$i_ua * 1e-6 * 2 * $rs_ohm}]]
     set t_on [expr {$step + $on}]
     set tstop [expr {$t_on + $after}]
-    set pwl [lmap sign {"" -} {
-        string cat "\[ 0 0 ${step}u 0 [expr {$step + 0.001}]u $sign$drive ${t_on}u $sign$drive [expr {$t_on + 0.001}]u 0 \]"
-    }]
+    set pwl "\[ 0 0 ${step}u 0 [expr {$step + 0.001}]u $drive ${t_on}u $drive [expr {$t_on + 0.001}]u 0 \]"
     set out [list $title \
         ".param vdd=[::lustersizer::sizing::fmt [dict get $sizing vdd]]" \
         [params] \
@@ -918,16 +916,9 @@ proc ::lustersizer::emit_benches::overload {title sizing} {
         {*}[dut $sizing xdut {inp inn outp outn outp outn}] \
         {*}[network] \
         "* the drive, $i_ua uA into inp and out of inn while the inputs hold their operating point:" \
-        "* $drive V through $rs into each input, on a copy of the input's DC voltage" \
-        "rhp inp hp 1e9" \
-        "rhn inn hn 1e9" \
-        "chp hp 0 1" \
-        "chn hn 0 1" \
-        "ehp dpb 0 hp 0 1" \
-        "ehn dnb 0 hn 0 1" \
-        "vdp dp dpb dc 0 pwl(0 0 1 0)" \
-        "vdn dn dnb dc 0 pwl(0 0 1 0)" \
+        "* $drive V through $rs into each input; 0 V until the control block sets the step" \
         "rdp dp inp $rs" \
+        "vdrv dp dn dc 0 pwl(0 0 1 0)" \
         "rdn dn inn $rs" \
         ".control" \
         {*}[solver] \
@@ -942,8 +933,7 @@ proc ::lustersizer::emit_benches::overload {title sizing} {
         "print vocm_on_v vdm_on_mv" \
         "set p_on = \$curplot" \
         "* the step from ${step} us to ${t_on} us" \
-        "alter @vdp\[pwl\] = [lindex $pwl 0]" \
-        "alter @vdn\[pwl\] = [lindex $pwl 1]" \
+        "alter @vdrv\[pwl\] = $pwl" \
         "* the truncation-error bound of the step (ngspice's default is 7), as in bench startup" \
         "option trtol=$trtol" \
         "* a limit by count: the transient stops after $points points" \

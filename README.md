@@ -185,8 +185,10 @@ on that circuit.
 | sf_m40 | 121.4 | 123.3 + 9.4 | 128.1 | 13.1 | 113.4 |
 | fs_125 | 89.4 | 62.0 + 5.8 | 95.5 | 3.8 | 85.1 |
 
-Bench startup takes 383 to 463 points, bench ramp 205 to 243, bench burst 4,910 to 5,663.
-Fault narrow_tail runs bench startup again at the seven corners.
+Bench startup takes 383 to 463 points, bench ramp 205 to 243, bench burst 4,910 to 5,663
+(the circuit of commit 76aed18). Bench overload takes 370 to 387 points and 3.6 to 44
+CPU-seconds a corner; bench noise, both of its analyses, 1.2 to 66 (studies/overload/README.md
+has each corner). Fault narrow_tail runs bench startup again at the seven corners.
 
 ## Tests
 

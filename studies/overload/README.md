@@ -54,19 +54,20 @@ values.csv, a line a corner, and the worst corner of each.
 
 ## Cost
 
-CPU seconds of one run, the run folders of the commit of the change run again with one
-ngspice thread (`/usr/bin/time`, user seconds). Bench overload takes 370 to 387 points.
+CPU seconds of one run, the run folders of the table above run again alone with one ngspice
+thread (`/usr/bin/time`, user seconds; bench noise from the runs before the drive's last
+change, which did not touch it). Bench overload takes 370 to 387 points.
 
 | corner | overload | noise (both analyses) |
 |---|---|---|
-| tt_27 | 4.9 | 1.3 |
-| ss_125 | 8.7 | 1.2 |
-| ss_m40 | 7.3 | 1.4 |
-| ff_125 | 4.4 | 1.3 |
-| ff_m40 | 33.1 | 66.0 |
-| sf_m40 | 16.5 | 25.6 |
-| fs_125 | 24.1 | 8.5 |
+| tt_27 | 4.1 | 1.3 |
+| ss_125 | 3.6 | 1.2 |
+| ss_m40 | 4.3 | 1.4 |
+| ff_125 | 3.6 | 1.3 |
+| ff_m40 | 22.0 | 66.0 |
+| sf_m40 | 43.6 | 25.6 |
+| fs_125 | 9.6 | 8.5 |
 
-At ff_m40, sf_m40 and fs_125 the operating points need gmin or source stepping, and bench
-noise solves four of them (an operating point and the noise analysis's own, in each
-network).
+At ff_m40, sf_m40 and fs_125 the operating points need gmin or source stepping. Bench
+overload solves two of them (its own and the transient's), bench noise four (one before
+each noise analysis and the analysis's own).
