@@ -1021,12 +1021,13 @@ corner.
        and after).
      - Row idd.
 
-Before the mend the block of 76aed18 already held the sign at the seven locked corners,
-at 1.71 and 1.89 V: after the crossings work (the reference from a replica of the stage-1
-stack, wider pairs) the outputs' mean rose 12 to 25 mV through the step at ss_m40, where
-the stage-2 source runs out (vod_v 0.567 V where 1.12 V is due, the drive's current
-107.9 uA). Its detectors still sensed the mean, so the mend takes the mechanism away
-instead of relying on that margin.
+Before the mend the block of 76aed18 held the sign at the seven locked corners, but its
+detectors still acted on the overload. With the floating drive at ss_m40, where the
+stage-2 source runs out, the outputs' mean fell to 0.44 to 0.65 V, under the low-rail
+detector's threshold, and the detector pulled on both stage-1 outputs: the differential
+output wandered between 0.47 and 0.82 V through the step and the release took 0.378 us.
+After the mend the mean falls further (0.34 V), since nothing pulls it back, but the
+differential output holds at 0.66 V and the release takes 0.230 us.
 
 .. list-table:: Attempts on the overload
    :header-rows: 1
@@ -1037,15 +1038,16 @@ instead of relying on that margin.
      - Measured
    * - 1
      - None (76aed18), bench overload as committed
-     - sign_ok 1 at every locked corner and at 1.71 and 1.89 V; recover_us 0.038 to
-       0.113 us; vn_tia_nv 3.789 to 5.851 nV/rtHz.
+     - sign_ok 1 at every locked corner; recover_us 0.038 to 0.378 us (ss_m40, where
+       the low-rail detector acts during the step); vn_tia_nv 3.789 to 5.851 nV/rtHz.
    * - 2
      - The detectors' sense sides of two devices in series, each twice the old device's
        width, gated by the outputs (the sense ports)
-     - sign_ok 1 at every locked corner; recover_us 0.038 to 0.096 us; vn_tia_nv 3.789
-       to 5.853 nV/rtHz; pm_dm 76.38 deg least (77.34 before: the sense devices now load
-       the outputs); every start-up goal held (o1_lo_us 1.27 us at sf_m40); area 60414
-       um2 (57899 before).
+     - sign_ok 1 at every locked corner and over the 57 cases of 19 corners at 1.71,
+       1.8 and 1.89 V; recover_us 0.038 to 0.230 us; vn_tia_nv 3.789 to 5.853 nV/rtHz;
+       pm_dm 76.38 deg least (77.34 before: the sense devices now load the outputs);
+       every start-up goal held (o1_lo_us 1.27 us at sf_m40); area 60414 um2 (57899
+       before).
 
 No reviewer outside the design took part. What series sense devices could break, and
 where each stands, follows. The sense devices now load the outputs rather than the sense
@@ -1064,15 +1066,19 @@ locked corner (o1_lo_us 1.27 us, sf_m40).
    * - Change
      - Failing case without it
      - Covered by
-   * - The overload's drive from controlled sources that copy a node held at each input's
-       DC voltage (1 GOhm and 1 F), the step riding on them, so that the first operating
-       point and the transient's are of one circuit
+   * - The overload driven by a floating step in series with 5 kOhm into each input, which
+       carries no current at DC, so that the first operating point and the transient's
+       are of one circuit
      - Through 1 F in series, the solver's voltage tolerance became current: the
        differential output jumped by 1 to 1.5 mV for tens of ns long after the recovery,
        and recover_us read 0.82 to 3.54 us at tt_27, ff_125 and fs_125 (1.71, 1.8 and
-       1.89 V). With the sources' levels and the resistors set between the two operating
-       points, the transient's converged at fs 125 C, 1.89 V on a state no circuit
-       reaches (the outputs at -0.69 V), which voided the run
+       1.89 V). From sources whose levels were set to the inputs' voltages between the
+       two operating points, the transient's converged at fs 125 C, 1.89 V on a state no
+       circuit reaches (the outputs at -0.69 V), which voided the run. From sources on
+       nodes held at the inputs' voltages by 1 GOhm and 1 F, ngspice's transient
+       fallback for the transient's operating point at sf -40 C passives high, 1.71 V
+       left the held nodes at 0.46 V, and recover_us read 4 us against enabled values
+       31 mV away
      - Rows overload_sign and overload_recovery; run supply of `make crossings`
    * - ngspice's itl2 at 300 in every bench (the iterations of a gmin or source step)
      - At 50, the operating points at ff and sf -40 C left gmin stepping for the

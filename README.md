@@ -26,7 +26,7 @@ rf=7.5k`). Every waveform and every range check follows the supply `{vdd}`.
 | loop | phase margin and crossover of the differential loop and of the whole common-mode loop (Middlebrook's double injection at both OTA outputs; 0 and an echo line for no crossover, two, or positive feedback at 1 kHz) | pm_dm, pm_cm |
 | cm | signed common-mode gain of stage 1 `a1cm_vv`, the loop through Rf and the CMFB loop at 10 Hz, and their ratio `cmfb_over_rf`, all in the TIA's network with every loop closed: two AC runs (a common-mode current into the inputs, a voltage in series with the sense ports) give the coefficients of stage 1 and of the OTA in the input and the sensed common mode | stage1_cm_gain (stretch); stage1_cm_gain_supply, the same at 1.71 and 1.89 V, with a goal of at least 0 |
 | noise | input-referred spot noise at 5 MHz: `vn_nv` open loop with Rf as the load, `vn_tia_nv` in the TIA's network (Rf and Cf noiseless, referred to a source in series with inp); one deck, the parameter `tia` picks the network | noise; noise_tia, with a goal of at most 6 nV/rtHz |
-| overload | one copy in the TIA, a 140 uA differential input (2.8 times full scale) for 2 us through 5 kOhm into each input from a source at the input's operating point, then zero for 4 us: `sign_ok` (1 when the differential output is positive from 0.2 us after the step to its end), `vod_v` and `iin_ua` at the step's end, and `recover_us`, the release timed as startup times its EN edge (the window's length, 4 us, where the band does not hold at its end) | goals overload_sign at least 1, overload_recovery at most 2 us |
+| overload | one copy in the TIA, a 140 uA differential input (2.8 times full scale) for 2 us, a floating 1.4 V step through 5 kOhm into each input, then zero for 4 us: `sign_ok` (1 when the differential output is positive from 0.2 us after the step to its end), `vod_v` and `iin_ua` at the step's end, and `recover_us`, the release timed as startup times its EN edge (the window's length, 4 us, where the band does not hold at its end) | goals overload_sign at least 1, overload_recovery at most 2 us |
 | startup | five copies of the cell in the TIA, one transient: `startup_us` from an EN edge; `out_lo_us`, `out_hi_us`, `o1_lo_us`, `o1_hi_us` after the outputs or the stage-1 outputs are released from 0 V or the supply (`.ic` without `uic`), and the released node 10 ps after t = 0. Each is the last time the output common mode lies outside 1 % of its value at the deck's own operating point, or the differential output outside 1 mV, or the window's length (4 us) where the band does not hold at its end | startup; goals out_lo_us, out_hi_us, o1_lo_us, o1_hi_us at most 2 us |
 | ramp | one copy in the TIA, its supply and EN ramped from 0 V over 1 us: `ramp_us`, timed as startup times its starts from the end of the ramp | goal ramp_us at most 2 us |
 | burst | 20 EN cycles, 5 us off then 5 us on, each on-window timed as startup times its EN edge; the worst cycle's figure `startup_us`, its number `worst_cycle`, and the first cycle's | burst_startup |
@@ -186,7 +186,7 @@ on that circuit.
 | fs_125 | 89.4 | 62.0 + 5.8 | 95.5 | 3.8 | 85.1 |
 
 Bench startup takes 383 to 463 points, bench ramp 205 to 243, bench burst 4,910 to 5,663
-(the circuit of commit 76aed18). Bench overload takes 370 to 387 points and 3.6 to 44
+(the circuit of commit 76aed18). Bench overload takes 371 to 414 points and 4.5 to 26
 CPU-seconds a corner; bench noise, both of its analyses, 1.2 to 66 (studies/overload/README.md
 has each corner). Fault narrow_tail runs bench startup again at the seven corners.
 

@@ -28,43 +28,48 @@ The least figures over the whole set, the ones the sizing records as ratios
 ## Results
 
 Every case of the five runs has its figures (82 cases in all). Every binding row holds at
-every case. Three cases miss a project goal and stand in `signoff/pending` under
-`lustersizer:crossing:`.
+every case, and so do the overload rows (57 cases of run supply) and noise_tia (run
+crossing and both Rf 7.5 kOhm runs). Four cases miss a project goal and stand in
+`signoff/pending` under `lustersizer:crossing:`.
 
 | case | row | figure | bar |
 |---|---|---|---|
-| sf_m40 at 1.71 V | startup_o1_lo | 2.176 us | at most 2 us (goal) |
-| fs_125 at 1.89 V | dc_states | 100 % | at most 1 % (goal) |
-| sf_125_phi at 1.8 V | dc_states | 100 % | at most 1 % (goal) |
+| sf_m40 at 1.71 V | startup_o1_lo | 2.138 us | at most 2 us (goal) |
+| ff_125_phi at 1.8 V | dc_states | 100 % | at most 1 % (goal) |
+| fs_125_phi at 1.71 V | dc_states | 100 % | at most 1 % (goal) |
+| tt_125 at 1.71 V | dc_states | 100 % | at most 1 % (goal) |
 
-At those two dc_states cases the op bench's starts from the rails converge to a solution
-with nodes more than 0.1 V below ground (the poly resistors' voltage coefficient), which
-the bench counts as 0 mA; the enabled operating point itself, idd and ipd are measured
-there. The least figure of each binding row, with its case:
+At the three dc_states cases the op bench's starts from the rails converge to a solution
+with nodes more than 0.1 V outside the rails (the poly resistors' voltage coefficient),
+which the bench counts as 0 mA; the enabled operating point itself, idd and ipd are
+measured there. The cases moved with the solver's itl2 (now 300): before, fs_125 at 1.89 V
+and sf_125_phi at 1.8 V missed. The least or greatest figure of each row, with its case:
 
 | row | least or greatest | case |
 |---|---|---|
 | gain_ol | 52.68 dB | ff_125_phi |
-| pm_dm | 68.13 deg | ss_m40, Rf 7.5 kOhm, Cf 1.17 pF |
-| pm_cm | 66.24 deg | ss_m40_plo at 1.71 V |
+| pm_dm | 67.46 deg | ss_m40, Rf 7.5 kOhm, Cf 1.17 pF |
+| pm_cm | 66.40 deg | ss_m40_plo at 1.71 V |
 | idd | 0.9701 mA | fs_125_plo at 1.89 V |
-| startup | 1.177 us | sf_m40 at 1.71 V |
+| startup | 1.151 us | sf_m40 at 1.71 V |
 | noise | 5.199 nV/rtHz | fs_125_phi |
+| noise_tia | 5.936 nV/rtHz | fs_125_phi |
+| overload_recovery | 0.230 us | ss_m40 at 1.8 V |
 
 ## The run
 
-`make crossings` on a clean clone of commit 5c4b69d, held to four cores (`taskset -c 4-7`,
-jobs 4) while `.ci/run` ran on two others: 2252 s, 7610 CPU-seconds (`/usr/bin/time` of
-make, user). results.md, made from the same commit's runs in the working tree, matches that
-clone's table figure for figure.
+`make crossings` in the working tree on 6 of the machine's 8 cores (`taskset -c 0-5`, jobs
+6; other runs used the remaining two), on the circuit and benches of commit 276c0bd
+(run supply once more after the overload bench's last change; the other four runs' benches
+did not change). The whole target took 1452 s, 116.7 CPU-minutes (`time`, user).
 
 | run | cases | time |
 |---|---|---|
-| supply | 57 | 1216 s |
-| crossing | 12 | 326 s |
-| low_supply | 7 | 234 s |
-| rf_cf_scaled | 3 | 69 s |
-| rf_cf_kept | 3 | 403 s |
+| supply | 57 | 661 s (the run again) |
+| crossing | 12 | 323 s |
+| low_supply | 7 | 183 s |
+| rf_cf_scaled | 3 | 60 s |
+| rf_cf_kept | 3 | 64 s |
 
 ## Tables
 

@@ -2,17 +2,19 @@
 
 ## supply
 
-The cheap benches at every corner and supply. Benches op, cm, loop, 57 cases.
+The cheap benches and the overload at every corner and supply. Benches op, cm, loop, overload, 57 cases.
 
 | row | least | at | greatest | at |
 |---|---|---|---|---|
-| pm_dm | 75.98 | ss_m40 vdd=1.71 | 84.38 | sf_125_phi vdd=1.89 |
-| pm_cm | 66.24 | ss_m40_plo vdd=1.71 | 76.08 | ff_125_phi vdd=1.89 |
-| idd | 0.3504 | sf_m40_phi vdd=1.71 | 0.9701 | fs_125_plo vdd=1.89 |
-| ipd | 58.81 | ss_m40 vdd=1.71 | 92.77 | sf_125_plo vdd=1.89 |
+| pm_dm | 75.04 | ss_m40 vdd=1.71 | 83.3 | sf_125_phi vdd=1.89 |
+| pm_cm | 66.4 | ss_m40_plo vdd=1.71 | 76.29 | ff_125_phi vdd=1.89 |
+| idd | 0.3512 | sf_m40_phi vdd=1.71 | 0.9701 | fs_125_plo vdd=1.89 |
+| ipd | 58.93 | ss_m40 vdd=1.71 | 93.42 | sf_125_plo vdd=1.89 |
 | stage1_cm_gain | 6.394 | sf_m40_plo vdd=1.71 | 64.56 | fs_125 vdd=1.89 |
-| dc_states | 1.125e-09 | sf_m40_phi vdd=1.71 | 100 | sf_125_phi vdd=1.8 |
+| dc_states | 1.803e-09 | tt_125 vdd=1.8 | 100 | fs_125_phi vdd=1.71 |
 | stage1_cm_gain_supply | 6.394 | sf_m40_plo vdd=1.71 | 64.56 | fs_125 vdd=1.89 |
+| overload_sign | 1 | tt_27 vdd=1.71 | 1 | tt_27 vdd=1.71 |
+| overload_recovery | 0.03661 | fs_m40_plo vdd=1.71 | 0.2299 | ss_m40 vdd=1.8 |
 | cmfb_over_rf | 7.811 | fs_125_plo vdd=1.89 | 59.79 | sf_m40_plo vdd=1.71 |
 
 ## crossing
@@ -22,13 +24,14 @@ The other benches at the crossing corners, 1.8 V. Benches ac_ol, noise, startup,
 | row | least | at | greatest | at |
 |---|---|---|---|---|
 | gain_ol | 52.68 | ff_125_phi | 57.24 | fs_m40_plo |
-| startup | 0.1459 | fs_125_plo | 0.8163 | sf_m40_phi |
+| startup | 0.1335 | fs_125_plo | 0.7756 | sf_m40_phi |
 | noise | 3.33 | sf_m40_plo | 5.199 | fs_125_phi |
-| startup_ramp | 0 | ff_125_phi | 0.4827 | sf_m40_phi |
-| startup_out_lo | 0.09136 | fs_125_plo | 0.5751 | sf_m40_phi |
-| startup_out_hi | 0.1158 | fs_125_plo | 0.2457 | sf_m40_phi |
-| startup_o1_lo | 0.2208 | fs_125_plo | 1.545 | sf_m40_phi |
-| startup_o1_hi | 0.4048 | sf_125_plo | 1.004 | sf_m40_phi |
+| startup_ramp | 0 | ff_125_phi | 0.4354 | sf_m40_phi |
+| startup_out_lo | 0.06272 | sf_125_plo | 0.458 | sf_m40_phi |
+| startup_out_hi | 0.1005 | fs_m40_plo | 0.1793 | sf_m40_phi |
+| startup_o1_lo | 0.2048 | fs_125_plo | 1.489 | sf_m40_phi |
+| startup_o1_hi | 0.3498 | sf_125_plo | 0.8574 | sf_m40_phi |
+| noise_tia | 3.761 | sf_m40_plo | 5.936 | fs_125_phi |
 
 ## low_supply
 
@@ -36,27 +39,29 @@ The starts at the locked corners, 1.71 V. Benches startup, ramp, 7 cases.
 
 | row | least | at | greatest | at |
 |---|---|---|---|---|
-| startup | 0.148 | ff_125 vdd=1.71 | 1.177 | sf_m40 vdd=1.71 |
-| startup_ramp | 0 | ff_125 vdd=1.71 | 0.8346 | sf_m40 vdd=1.71 |
-| startup_out_lo | 0.07829 | ff_125 vdd=1.71 | 0.8577 | sf_m40 vdd=1.71 |
-| startup_out_hi | 0.1251 | ff_125 vdd=1.71 | 0.2382 | ss_m40 vdd=1.71 |
-| startup_o1_lo | 0.2713 | ff_125 vdd=1.71 | 2.176 | sf_m40 vdd=1.71 |
-| startup_o1_hi | 0.4071 | ff_125 vdd=1.71 | 1.166 | sf_m40 vdd=1.71 |
+| startup | 0.1341 | ff_125 vdd=1.71 | 1.151 | sf_m40 vdd=1.71 |
+| startup_ramp | 0 | ss_125 vdd=1.71 | 0.8023 | sf_m40 vdd=1.71 |
+| startup_out_lo | 0.06412 | ff_125 vdd=1.71 | 0.7717 | sf_m40 vdd=1.71 |
+| startup_out_hi | 0.1082 | ff_m40 vdd=1.71 | 0.1703 | ss_125 vdd=1.71 |
+| startup_o1_lo | 0.2417 | fs_125 vdd=1.71 | 2.138 | sf_m40 vdd=1.71 |
+| startup_o1_hi | 0.384 | ff_125 vdd=1.71 | 0.8224 | sf_m40 vdd=1.71 |
 
 ## rf_cf_scaled
 
-Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept). Benches loop, startup, ramp, 3 cases.
+Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept). Benches loop, noise, startup, ramp, 3 cases.
 
 | row | least | at | greatest | at |
 |---|---|---|---|---|
-| pm_dm | 68.13 | ss_m40 cf=1.17p rf=7.5k | 82.36 | ff_125 cf=1.17p rf=7.5k |
-| pm_cm | 75.39 | ss_m40 cf=1.17p rf=7.5k | 75.96 | ff_125 cf=1.17p rf=7.5k |
-| startup | 0.1409 | ff_125 cf=1.17p rf=7.5k | 0.5047 | ss_m40 cf=1.17p rf=7.5k |
-| startup_ramp | 0 | ff_125 cf=1.17p rf=7.5k | 0.1584 | ss_m40 cf=1.17p rf=7.5k |
-| startup_out_lo | 0.08535 | ff_125 cf=1.17p rf=7.5k | 0.1594 | ss_m40 cf=1.17p rf=7.5k |
-| startup_out_hi | 0.1505 | ff_125 cf=1.17p rf=7.5k | 0.2414 | ss_m40 cf=1.17p rf=7.5k |
-| startup_o1_lo | 0.3023 | ff_125 cf=1.17p rf=7.5k | 0.7518 | ss_m40 cf=1.17p rf=7.5k |
-| startup_o1_hi | 0.4254 | ff_125 cf=1.17p rf=7.5k | 0.7211 | ss_m40 cf=1.17p rf=7.5k |
+| pm_dm | 67.46 | ss_m40 cf=1.17p rf=7.5k | 81.19 | ff_125 cf=1.17p rf=7.5k |
+| pm_cm | 75.6 | ss_m40 cf=1.17p rf=7.5k | 75.85 | ff_125 cf=1.17p rf=7.5k |
+| startup | 0.1266 | ff_125 cf=1.17p rf=7.5k | 0.4921 | ss_m40 cf=1.17p rf=7.5k |
+| noise | 3.893 | ss_m40 cf=1.17p rf=7.5k | 4.468 | ff_125 cf=1.17p rf=7.5k |
+| startup_ramp | 0 | tt_27 cf=1.17p rf=7.5k | 0.03209 | ss_m40 cf=1.17p rf=7.5k |
+| startup_out_lo | 0.07736 | ff_125 cf=1.17p rf=7.5k | 0.1507 | ss_m40 cf=1.17p rf=7.5k |
+| startup_out_hi | 0.1417 | ff_125 cf=1.17p rf=7.5k | 0.2005 | ss_m40 cf=1.17p rf=7.5k |
+| startup_o1_lo | 0.2927 | ff_125 cf=1.17p rf=7.5k | 0.7222 | ss_m40 cf=1.17p rf=7.5k |
+| startup_o1_hi | 0.4405 | ff_125 cf=1.17p rf=7.5k | 0.727 | ss_m40 cf=1.17p rf=7.5k |
+| noise_tia | 4.729 | ss_m40 cf=1.17p rf=7.5k | 5.604 | ff_125 cf=1.17p rf=7.5k |
 
 ## rf_cf_kept
 
@@ -64,16 +69,17 @@ Rf 7.5 kOhm, Cf 2.2 pF. Benches op, loop, noise, startup, ramp, 3 cases.
 
 | row | least | at | greatest | at |
 |---|---|---|---|---|
-| pm_dm | 81.51 | ff_125 rf=7.5k | 86.82 | tt_27 rf=7.5k |
-| pm_cm | 72.66 | ff_125 rf=7.5k | 73.31 | ss_m40 rf=7.5k |
+| pm_dm | 80.67 | ff_125 rf=7.5k | 85.73 | tt_27 rf=7.5k |
+| pm_cm | 72.38 | ff_125 rf=7.5k | 73.41 | ss_m40 rf=7.5k |
 | idd | 0.3633 | ss_m40 rf=7.5k | 0.9431 | ff_125 rf=7.5k |
-| startup | 0.143 | ff_125 rf=7.5k | 0.5294 | ss_m40 rf=7.5k |
+| startup | 0.1341 | ff_125 rf=7.5k | 0.5136 | ss_m40 rf=7.5k |
 | noise | 3.893 | ss_m40 rf=7.5k | 4.468 | ff_125 rf=7.5k |
-| ipd | 61.9 | ss_m40 rf=7.5k | 88.14 | ff_125 rf=7.5k |
-| startup_ramp | 0 | ff_125 rf=7.5k | 0.1447 | ss_m40 rf=7.5k |
-| startup_out_lo | 0.09702 | ff_125 rf=7.5k | 0.1487 | ss_m40 rf=7.5k |
-| startup_out_hi | 0.1576 | ff_125 rf=7.5k | 0.2467 | ss_m40 rf=7.5k |
-| startup_o1_lo | 0.3037 | ff_125 rf=7.5k | 0.7569 | ss_m40 rf=7.5k |
-| startup_o1_hi | 0.4404 | ff_125 rf=7.5k | 0.7249 | ss_m40 rf=7.5k |
-| dc_states | 1.385e-05 | ss_m40 rf=7.5k | 0.3597 | ff_125 rf=7.5k |
+| ipd | 62.03 | ss_m40 rf=7.5k | 88.79 | ff_125 rf=7.5k |
+| startup_ramp | 0 | tt_27 rf=7.5k | 0.01697 | ss_m40 rf=7.5k |
+| startup_out_lo | 0.1052 | ff_125 rf=7.5k | 0.1437 | ss_m40 rf=7.5k |
+| startup_out_hi | 0.1461 | ff_125 rf=7.5k | 0.2053 | ss_m40 rf=7.5k |
+| startup_o1_lo | 0.2919 | ff_125 rf=7.5k | 0.7255 | ss_m40 rf=7.5k |
+| startup_o1_hi | 0.4466 | ff_125 rf=7.5k | 0.7336 | ss_m40 rf=7.5k |
+| dc_states | 6.445e-09 | ff_125 rf=7.5k | 2.85e-07 | tt_27 rf=7.5k |
+| noise_tia | 4.667 | ss_m40 rf=7.5k | 5.518 | ff_125 rf=7.5k |
 
