@@ -879,9 +879,9 @@ proc ::lustersizer::emit_benches::sign_held {dm t0 t1 out} {
 
 # Overload: the differential input current I_UA for ON us from STEP us, then zero, each
 # edge 1 ns; the recovery window, AFTER us from the release, is twice the row's 2 us bound.
-# The drive has a mixer's compliance: a voltage step of I_UA times RS through RS into each
-# input, not an ideal current source (at ss -40 C the stage-2 source carries about 120 uA a
-# side, and an ideal source would drive the inputs past the rails). The sign is judged
+# The drive has a mixer's compliance: a floating voltage step of I_UA times 2 RS in series
+# with RS into each input, not an ideal current source (at ss -40 C the stage-2 source
+# carries about 120 uA a side, and an ideal source would drive the inputs past the rails). The sign is judged
 # from SIGN_AFTER us after the step's start. Transient limits by count: points at most,
 # and the largest step, ns.
 variable ::lustersizer::emit_benches::overload_run {i_ua 140 rs 5k step 0.1 on 2 after 4 sign_after 0.2 points 4000 tmax 20 trtol 1}

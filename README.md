@@ -158,16 +158,16 @@ in `signoff/pending` with its reason: the block is not signed off yet.
 tclsh, Magic one process, the tests one tclsh at a time with one ngspice thread a run (the
 test two-runs runs two test runs at once). `signoff run` spreads its checks and
 simulations over the machine's cores. Times of `.ci/run` on a clean clone of commit
-a6de04f, in an empty HOME of its own, held to two cores of this 8-core machine
-(`taskset -c 4,5`):
+6d765b8, in an empty HOME of its own, held to two cores of this 8-core machine
+(`taskset -c 2,3`, nothing else running):
 
 | step | 2 cores |
 |---|---|
 | install (nothing to install) | 0 s |
-| build: `make views gds` | 4 s |
-| `make test` | 137 s |
-| `signoff run signoff/lstia.toml` | 1482 s (spec 970 s, faults 511 s) |
-| total | 1623 s (27 min; 44.7 CPU-minutes) |
+| build: `make views gds` | 2 s |
+| `make test` | 242 s |
+| `signoff run signoff/lstia.toml` | 1693 s (spec 1150 s, faults 542 s) |
+| total | 1937 s (32.3 min) |
 
 The transient benches dominate. CPU seconds of each run (every run.sp of a `signoff run`
 on 8 cores at the commit that added bench ramp, run again alone with one ngspice thread,
