@@ -810,7 +810,9 @@ and `tclsh tests/tables_cover.test` at commit 5c27370.
    * - Not looked up: the detectors' sense sides m_dl_s and m_dh_s
      - Idle, they sit at the top of their gm/ID curves (m_dh_s at 38.7 S/A, sf_m40),
        above the curve of the next lower VSB and above the noise table's top at VSB 0
-     - test cover-idle-sides: each carries under 5 % of its tail at every corner
+     - test cover-idle-sides: each carries under 5 % of its tail at every corner (since
+       the overload work each sense side is two devices in series, m_dl_sp and m_dl_sn,
+       m_dh_sp and m_dh_sn, and the test holds all four)
 
 Crossings and supply tolerance
 ------------------------------
