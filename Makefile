@@ -1,20 +1,15 @@
-# lustersizer: each target is one step of the flow. `make` runs the main job on the default
-# sizing: views, layout, sign-off. Nothing here writes outside build/ but update-views.
-
-SIZING ?= specs/lstia_ota.sizing
 CELLS  := lstia_ota
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VIEWS  := cells benches layout lef
 TOOLS  := tclsh ngspice magic netgen signoff
-# A word for the shell, in single quotes: no $, backquote or space of it is expanded.
+# one shell word, so no $, backquote or space is expanded
 shell_quote = '$(subst ','\'',$(1))'
 
 .PHONY: all views gds signoff test update-views tables bench-tables crossings clean
 
 all: signoff
 
-# Before any step but clean: the kit under PDK_ROOT and the machine image's tools on PATH.
-# What is missing stops make with one line (exit 2).
+# kit and tools, checked before any step but clean
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 kit_missing := $(if $(PDK_ROOT),$(if $(shell test -d $(call shell_quote,$(PDK_ROOT)/sky130A) && echo yes),,PDK_ROOT ($(PDK_ROOT)) holds no sky130A),PDK_ROOT is not set)
 tools_missing := $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool) 2>/dev/null),,$(tool))))
@@ -24,18 +19,26 @@ $(error missing: $(env_missing))
 endif
 endif
 
-# Netlists, benches and layout scripts from the sizing, into build/views/.
-views:
-	tclsh bin/lustersizer emit $(call shell_quote,$(SIZING))
+# later targets keep the sizing of the last make views unless SIZING is given
+ifeq ($(origin SIZING),undefined)
+recorded := $(shell cat build/views/sizing 2>/dev/null)
+SIZING := $(or $(recorded),specs/lstia_ota.sizing)
+ifneq ($(recorded),)
+ifneq ($(filter-out clean tables bench-tables,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(shell test -f $(call shell_quote,$(recorded)) && echo yes),)
+$(error the views in build/views came from $(recorded), which is gone (give SIZING=FILE, or make clean for the default))
+endif
+endif
+endif
+endif
 
-# Magic draws each cell in a run folder of its own, build/magic/CELL.PID, from a copy of
-# build/views/layout/CELL.tcl taken as the run begins. Its GDS and LEF move to
-# build/gds/CELL.gds and build/views/lef/CELL.lef only when Magic exits 0 and no later run
-# of the cell has begun, so a run stopped part-way never writes over a later result. A TERM,
-# INT or HUP of this recipe stops its Magic too; make passes a TERM on to the recipe, but
-# after an INT, HUP or KILL of make alone the recipe runs on, and its result counts only
-# if no later run has begun. A failed or stopped run keeps its folder and log; a dropped
-# result is removed with its folder; make clean removes them all.
+views:
+	@echo sizing $(call shell_quote,$(SIZING))$(if $(recorded), '(kept from the last make views)')
+	tclsh bin/lustersizer emit $(call shell_quote,$(SIZING))
+	@printf '%s\n' $(call shell_quote,$(SIZING)) > build/views/sizing
+
+# After an INT, HUP or KILL of make alone this recipe runs on, so a result moves into
+# build/ only when no later run of the cell has begun. A failed run keeps its folder and log.
 gds: views
 	@mkdir -p build/gds build/views/lef build/magic
 	@for cell in $(CELLS); do \
@@ -62,27 +65,23 @@ gds: views
 	  rm -rf "$$run"; \
 	done
 
-# The project's sign-off, whole, on what was just built.
 signoff: gds
 	signoff run signoff/lstia.toml
 
-# The README's test command; a test runs benches startup and ramp on the extracted layout.
 test: gds
-	tclsh tests/all.tcl
+	tests/run.sh
 
-# The kit's gm/ID, noise and Pelgrom tables, into build/tables/; one ngspice a corner.
 tables:
 	tclsh bin/lustersizer tables
 
-# A benchmark, not a test: the tables' build times, a corner's load and 1,000 lookups.
 bench-tables:
 	tclsh bin/lustersizer bench-tables
 
-# Outside CI: signoff sim at the crossing corners and at VDD 1.71 and 1.89 V, into build/crossings/.
+# outside CI
 crossings: gds
 	tclsh bin/lustersizer crossings
 
-# A developer's step, never CI's: the built views over the committed ones.
+# a developer's step, never CI's, and the only one that writes outside build/
 update-views: gds
 	for view in $(VIEWS); do mkdir -p $$view && cp build/views/$$view/* $$view/; done
 

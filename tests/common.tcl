@@ -6,7 +6,7 @@ configure {*}$argv
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 cd $::root
-foreach stage {topology sizing emit_cells emit_benches files grid simcheck} {
+foreach stage {decimal topology sizing emit_cells emit_benches files grid simcheck} {
     source [file join lib lustersizer $stage.tcl]
 }
 source [file join tests cases make_cases.tcl]

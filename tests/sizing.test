@@ -101,6 +101,21 @@ test reader-values {the reader gives numbers as doubles and counts as integers} 
     list [dict get $sizing vdd] [dict get $sizing devices m_cs] [dict get $sizing passives c_z]
 } -result {1.8 {type nfet_01v8 w 60.0 l 0.5 nf 10 count 1} {type cap_mim_m3_1 w 29.0 l 29.0 count 1}}
 
+# octal would give w 48, c_z 22 x 22 um, and refuse 08
+test decimal-leading-zero {leading zeros are decimal: w 060 is 60, nf 010 is 10, c_z 026 x 026 is 26 x 26 um, in the reader and in the views} -body {
+    set sizing [::lustersizer::sizing::read tests/cases/leading_zero.sizing]
+    set dir [scratch decimal-leading-zero]
+    lassign [lustersizer emit tests/cases/leading_zero.sizing --out $dir] code out err
+    set netlist [slurp [file join $dir cells lstia_ota.spice]]
+    list $code [dict get $sizing vdd] [dict get $sizing currents startup_ua] \
+        [dict get $sizing devices m_cs] [dict get $sizing passives c_z] \
+        [regexp -inline -line {^xm_cs .*$} $netlist] [regexp -inline -line {^xc_z .*$} $netlist]
+} -result {0 1.8 0.6 {type nfet_01v8 w 60.0 l 0.5 nf 10 count 1} {type cap_mim_m3_1 w 26.0 l 26.0 count 1} {{xm_cs out o1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=10}} {{xc_z z out sky130_fd_pr__cap_mim_m3_1 w=26 l=26}}}
+
+test decimal-eight {08 is 8 in a size, in nf and with a leading zero in count} -body {
+    dict get [::lustersizer::sizing::read tests/cases/leading_zero_eight.sizing] devices m_cs
+} -result {type nfet_01v8 w 8.0 l 8.0 nf 8 count 1}
+
 test reader-not-sourced {a command in the sizing file is data, never run} -body {
     set path [file join [scratch source] evil.sizing]
     set chan [open $path w]

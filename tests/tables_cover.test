@@ -1,7 +1,7 @@
 # tables_cover.test -- the gm/ID tables' grid covers the circuit that exists: every biased
 # MOS of the sizing is looked up at its schematic operating point at the seven locked corners.
 source [file join [file dirname [info script]] common.tcl]
-foreach stage {grid tables_deck tables_parse tables table_file lookup} {
+foreach stage {decimal grid tables_deck tables_parse tables table_file lookup} {
     source [file join lib lustersizer $stage.tcl]
 }
 

@@ -149,13 +149,20 @@ proc ::lustersizer::lookup::point {dir corner device temp l vds vsb gmid} {
     variable pi
     set path [file join $dir $corner.tsv]
     set noisepath [file join $dir noise.tsv]
+    foreach {var name} {temp temp l L vds VDS vsb VSB} {
+        if {[catch {::lustersizer::decimal::real [set $var]} value]} {
+            fail "$name \"[set $var]\" is not a number"
+        }
+        set $var $value
+    }
+    if {[catch {::lustersizer::decimal::real $gmid} value] || $value <= 0} {
+        fail "gm/ID \"$gmid\" is not a positive number"
+    }
+    set gmid $value
     load $dir $corner
     set grid [::lustersizer::table_file::grid $path]
     if {![dict exists $grid devices $device]} {
         fail "$path: holds no device \"$device\" (devices: [join [dict keys [dict get $grid devices]] {, }])"
-    }
-    if {![string is double -strict $gmid] || $gmid <= 0} {
-        fail "gm/ID \"$gmid\" is not a positive number"
     }
     set lengths [dict get $grid devices $device]
     set temps [dict get $grid temps]

@@ -139,25 +139,20 @@ proc ::lustersizer::sizing::as_dict {key value} {
     return $seen
 }
 
-# A decimal number: no hex, no Inf or NaN, and none too large for a double (1e309).
+# A decimal number, leading zeros included: no hex, no Inf or NaN, none past 1e308.
 proc ::lustersizer::sizing::number {key value} {
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
-            || ![string is double -strict $value]} {
-        fail $key "not a number: \"$value\""
-    }
-    set number [expr {double($value)}]
-    if {[string match -nocase *inf* $number]} {
-        fail $key "not a finite number: \"$value\""
+    if {[catch {::lustersizer::decimal::real $value} number]} {
+        fail $key $number
     }
     return $number
 }
 
-# A positive integer, written in decimal without leading zeros.
+# A positive integer in decimal, leading zeros included.
 proc ::lustersizer::sizing::count {key value} {
-    if {![regexp {^[1-9][0-9]{0,8}$} $value]} {
+    if {![regexp {^0*[1-9][0-9]{0,8}$} $value]} {
         fail $key "must be a positive integer, not \"$value\""
     }
-    return [scan $value %d]
+    return [::lustersizer::decimal::integer $value]
 }
 
 # A size must not pass its largest value in the table `most`, named by what.

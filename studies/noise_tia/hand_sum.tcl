@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach stage {grid table_file lookup} {
+foreach stage {decimal grid table_file lookup} {
     source [file join $root lib lustersizer $stage.tcl]
 }
 

@@ -108,4 +108,6 @@ set cases {
     inside_count_high   pass {{set m_cs count 16} {set c_z count 16}}
     inside_draw_high    pass {{set m_tail_n w 1000} {set m_tail_n nf 50} {set m_tail_n l 20} {set m_tail_p nf 64} {set m_pd_o1 count 16} {set c_z w 30} {set c_z l 30} {set r_dv_1 l 4000}}
     comment_inside      pass {{after {^\s*m_cs\s} {    # a comment inside the devices block}}}
+    leading_zero        pass {{set m_cs w 060} {set m_cs nf 010} {set c_z w 026} {set c_z l 026} {top vdd 01.8} {sub {^\s*startup_ua\s} {0.6} {00.6}}}
+    leading_zero_eight  pass {{set m_cs w 08} {set m_cs nf 08} {set m_cs l 08} {set m_cs count 01}}
 }

@@ -48,3 +48,38 @@ margin to print; the bench loop, not built yet, must say how it reports that row
 Since the common-mode repairs the decks join the cell's sense ports cmsp and cmsn to the
 outputs (loop.sp: to the network side of its probes); the figures above are those of the
 first cut's netlist (commit d8430cb) and were not run again on the mended circuit.
+
+## Sign-off figures of the first cut
+
+`signoff run signoff/lstia.toml` in `.ci/run` on a clean clone of commit d8430cb, extracted
+layout of lstia_ota. The verdict was SIGNOFF OPEN: drc, lvs, pex, lef, rebuilt and lock passed,
+and every failing row stood in signoff/pending.
+
+| corner | gain_ol (dB, at least 50) | idd (mA, at most 1) | ipd (nA, stretch at most 100) |
+|---|---|---|---|
+| tt_27 | 56.71 | 0.499 | 69.5 |
+| ss_125 | 55.94 | 0.568 | 62.3 |
+| ss_m40 | 55.09 | 0.323 | 60.4 |
+| ff_125 | 57.34 | 0.856 | 84.7 |
+| ff_m40 | 57.63 | 0.483 | 81.7 |
+| sf_m40 | 55.99 | 0.381 | 69.5 |
+| fs_125 | 54.59 | 0.687 | 71.2 |
+
+## Within bounds in the review of the first cut
+
+The review of the first cut's changes to the architecture (doc/design_review.rst) ran
+schematic decks on the netlist of commit 0a077b1 at tt, ss, ff, sf and fs at -40, 27 and
+125 C, with an ideal TIA around the OTA. Besides its five findings it measured the following
+within bounds. Mismatch, extracted netlists and a1cm_vv were not run.
+
+| figure | measured |
+|---|---|
+| tails | equal at every operating point, at least 89 mV of saturation margin |
+| rail detectors in normal use | at most 0.83 nA under a differential output of +-0.4 V |
+| outputs parked with EN low | 0.781 to 0.800 V |
+| start-up from an EN edge | 0.10 to 0.43 us |
+| start-up after a VDD ramp with EN tied high | 0.81 to 0.97 us |
+| start-up from the rails | 0.06 to 0.17 us |
+| 20 EN cycles at fs 125 C and ss -40 C | worst 1.22 us, no latch |
+| open-loop gain, passives high | at least 54.7 dB |
+| differential phase margin, passives low | at least 67.3 deg |

@@ -51,3 +51,21 @@ this checks the control script's band test, window and interpolation, not the wa
 the difference is the interpolation against the midpoint, under half a step.
 tests/studies.test feeds read_raw.tcl made-up run folders: one that agrees, a figure 10 %
 off in each direction, a truncated raw file, no log, a figure missing from the log.
+
+## Start-up per corner
+
+Bench startup and bench burst on the extracted layout, from `signoff run signoff/lstia.toml`
+in `.ci/run` on a clean clone of commit a6de04f, in us. At that commit bench startup also held
+the VDD ramp, which bench ramp runs today. A ramp figure of 0 means the common mode was inside
+1 % when VDD reached 1.8 V and stayed there. The burst column gives the worst of 20 cycles and,
+in parentheses, its number.
+
+| corner | EN edge | VDD ramp | outputs from 0 V | outputs from 1.8 V | stage 1 from 0 V | stage 1 from 1.8 V | burst, worst cycle |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 0.186 | 0.254 | 0.205 | 0.185 | 0.702 | 0.389 | 0.186 (1) |
+| ss_125 | 0.204 | 0.101 | 0.248 | 0.245 | 0.609 | 0.395 | 0.209 (3) |
+| ss_m40 | 1.023 | 0.807 | 0.962 | 0.240 | 1.623 | 1.141 | 1.021 (1) |
+| ff_125 | 0.145 | 0.000 | 0.077 | 0.158 | 0.335 | 0.282 | 0.145 (1) |
+| ff_m40 | 0.165 | 0.328 | 0.283 | 0.147 | 0.801 | 0.392 | 0.165 (1) |
+| sf_m40 | 0.792 | 0.572 | 0.736 | 0.198 | 1.054 | 1.049 | 0.790 (1) |
+| fs_125 | 0.176 | 0.066 | 0.089 | 0.200 | 0.424 | 0.394 | 0.175 (1) |
