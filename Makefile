@@ -20,9 +20,10 @@ endif
 endif
 
 # later targets keep the sizing of the last make views unless SIZING is given
+DEFAULT_SIZING := specs/lstia_ota.sizing
 ifeq ($(origin SIZING),undefined)
 recorded := $(shell cat build/views/sizing 2>/dev/null)
-SIZING := $(or $(recorded),specs/lstia_ota.sizing)
+SIZING := $(or $(recorded),$(DEFAULT_SIZING))
 ifneq ($(recorded),)
 ifneq ($(filter-out clean tables bench-tables,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(shell test -f $(call shell_quote,$(recorded)) && echo yes),)
@@ -33,7 +34,7 @@ endif
 endif
 
 views:
-	@echo sizing $(call shell_quote,$(SIZING))$(if $(recorded), '(kept from the last make views)')
+	@echo sizing $(call shell_quote,$(SIZING))$(if $(filter-out $(DEFAULT_SIZING),$(recorded)), '(kept from the last make views)')
 	tclsh bin/lustersizer emit $(call shell_quote,$(SIZING))
 	@printf '%s\n' $(call shell_quote,$(SIZING)) > build/views/sizing
 

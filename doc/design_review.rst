@@ -50,7 +50,7 @@ from `studies/first_cut/run.sh DECK` (schematic), and studies/first_cut/README.m
      - With EN low the always-on divider holds the outputs at 0.8 V. Rail detectors pull the
        stage-1 outputs when the outputs near a rail (architecture, sections 2 and 7).
      - Bench startup's releases from each rail (goals of 2 us, worst 1.62 us at a6de04f), bench
-       op's one-DC-state check and fault narrow_tail.
+       release (every net released from each rail, finding 43) and fault narrow_tail.
    * - 4
      - The seed's LP2 formula leaves out CL, which puts the loop outside verify's 25 %.
      - medium
@@ -427,7 +427,8 @@ schematic, and what is known to be weak. No reviewer outside the design took par
        0.5 V past a rail is now void.
    * - Known weak: the one-DC-state check at ff_m40
      - Three rail starts solve only through the fallback, 0.68 % apart, with the parking
-       divider's node at 0.68 V against 0.80 V. Whether that is a second state was not found.
+       divider's node at 0.68 V against 0.80 V. Bench release, which replaced the rail starts
+       (finding 43), ends in the enabled state from both rails there.
    * - Known weak: the output common mode at fs_125
      - 0.746 V, 54 mV under the sizing's 0.8 V, and no row bounds it.
 
@@ -647,7 +648,7 @@ tall for a fixed reference at 0.444 VDD. Attempts 1 to 4 are schematic runs at t
      - Row noise
    * - Bench op's fallback in steps of 1 us
      - A start at ss -40 C read 4.4 % off.
-     - Goal dc_states
+     - Row idd at ss_m40; benches overload and release use the same fallback
    * - Benches startup and ramp extracted in make test
      - On the schematic the EN edge voids the run.
      - tests/simcheck.test startup-low-supply
@@ -687,7 +688,7 @@ before the mend (commit 76aed18) and after it, corner by corner.
      - Goal overload_recovery
    * - ngspice's itl2 at 300
      - At 50 the -40 C operating points fell to the transient fallback.
-     - Goal dc_states
+     - Every bench's operating points at ff_m40 and sf_m40
    * - A start point between each detector's two sense devices
      - Bench noise at ff_m40 read 117.5 nV/rtHz.
      - Row noise at ff_m40
@@ -700,3 +701,76 @@ before the mend (commit 76aed18) and after it, corner by corner.
    * - Known weak: the trip points move
      - The starts from the rails held their goals.
      - The goals of bench startup
+
+Review of the block after crossings and overload
+------------------------------------------------
+
+Findings 43, 44, 45, 47 and 50 of the review of the block of commit 5683d87, met by the repairs
+that follow it. Findings 40 to 42, 46, 48 and 49 belong to the mismatch deck, the sizer's
+current step and lstia_fb, and stand in signoff/pending until those are built.
+
+.. list-table:: Findings of the review after crossings and overload
+   :header-rows: 1
+   :widths: 3 27 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - Bench op's starts from the rails converged outside the rails and counted 0 mA at
+       ff_125_phi 1.8 V, fs_125_phi 1.71 V and tt_125 1.71 V, where a transient release ends in
+       the enabled state.
+     - medium
+     - Bench release replaces the starts. Its command writes a ``.ic`` line for every net of the
+       netlist signoff hands over (234 on the extracted cell) and releases them all from 0 V and
+       from the supply, EN high, for 5 us. The output common mode must end within 1 %, the
+       differential output within 1 mV, and the supply current averaged over the last
+       microsecond within 1 % of the enabled operating point.
+     - Goals dc_states_cm, dc_states_dm and dc_states_idd at the seven corners in CI, and over
+       the 57 cases of the supply run of ``make crossings``; tests/benches.test ``release-*`` and
+       tests/release.test. On a copy with tests/faults/narrow_tail.patch the release from 0 V
+       ended latched (output common mode 99 % off at ff_m40, sf_m40 and tt_27).
+   * - 44
+     - The lookup interpolated linearly between the tables' temperatures and lengths, 64 % off in
+       ID/W at 85 C, with exit 0.
+     - high
+     - A temperature or length between the table's values stops the lookup with one line naming
+       them (exit 2). VDS and VSB are still interpolated. The lookup prints its request and each
+       figure's unit.
+     - tests/lookup_direct.test, against direct operating points written by
+       tests/cases/lookup_direct/make_direct.tcl (the three failing cases refused, their on-grid
+       neighbours within 0.3 %).
+   * - 45
+     - One changed digit in tt.tsv and one deleted row of noise.tsv were used, with exit 0.
+     - medium
+     - Each table's header holds its row count and the CRC-32 of its rows, checked on every load
+       and on a read-back before the build moves it into place.
+     - tests/table_integrity.test, the tests named ``integrity-*``.
+   * - 47
+     - Fault cz_halved was caught through pm_dm by 2.9 deg, while pm_cm falls further.
+     - high
+     - A second entry cz_halved_cm with the same patch fails pm_cm. The retargeting of the
+       patches waits for the sizer, which retires the hand sizing.
+     - The [[fault]] entries of signoff/lstia.toml; tests/faults.test checks that each patch is a
+       deliberate test bug, applies to a clean copy and changes the netlist.
+   * - 50
+     - ``make tables`` printed nothing for 32 s and left a 206 MB run folder when stopped;
+       ``--out`` on a file was refused after the build; a crossings run printed nothing for
+       144 s and failed with no hint before ``make gds``.
+     - medium
+     - ``make tables`` names its run folder first, prints a line a finished job, and checks its
+       output folder before any job. ``lustersizer crossings`` prints each run's case count before
+       it and a line when it ends, and stops with one line (exit 2) when the layout or a view it
+       needs is not built.
+     - tests/table_integrity.test ``out-*``, progress-lines, stopped-term and stopped-int;
+       tests/crossings.test cli-progress, cli-unbuilt, cli-unbuilt-gds and ``unbuilt-*``.
+   * - --
+     - Two held-out grid points (pfet_01v8_lvt, L 0.5 um, -40 C, ss and ff) were 3.3 % and
+       -2.6 % off a direct operating point in ID.
+     - low
+     - None needed. The kit's pfet_01v8_lvt changes bins at L 0.5 um, and the direct points had
+       run without the kit's ``ngbehavior=hsa``, which picks the other bin. With it the direct
+       point equals the table.
+     - README.md, section The gm/ID tables.

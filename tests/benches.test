@@ -1,7 +1,4 @@
-# benches.test -- the control-script measures of the benches, fed made-up inputs with a
-# known answer: loop gains from ideal controlled sources for the crossover lines, and
-# piecewise-linear waveforms for the start-up lines (settle, cycles); ideal elements in
-# test decks only, never in a signed-off block; ngspice runs them.
+# ideal elements in these test decks only, never in a signed-off block
 source [file join [file dirname [info script]] common.tcl]
 
 # Runs a made-up loop gain v(t) = gain * num / den through the crossover lines; returns
@@ -197,29 +194,77 @@ test cycles-first-worse {the first cycle settles later: worst 0.6 us, cycle 1} -
     cycles_run first "0 0.9 0.68u 0.9 1.68u 0.8 2.2u 0.8 2.3u 0.9 2.38u 0.9 3.38u 0.8 4u 0.8"
 } -result {0.60 1.00 0.60}
 
-# The spread of bench op's one-DC-state check over made-up supply currents.
-proc spread_run {name values} {
-    set deck [list "* made-up supply currents: $name" "v1 a 0 1" "r1 a 0 1k" ".control" "op" \
-        "let i1 = 0.5" "let i2 = 0.505" "let i3 = 0.499" \
-        {*}[::lustersizer::emit_benches::spread $values sp] "print sp" ".endc" ".end"]
-    format %.4f [printed_value [deck_run sp-$name $deck] sp]
+# The end of a release as bench release judges it: the enabled values 0.8 V, 0 mV and
+# 0.5 mA from the plot of an operating point run first, the figures at the end of a 5 us run,
+# the supply current averaged over its last 1 us. CM, DM: PWL points of the outputs' common
+# mode and differential voltage; IDD: of the supply current in mA.
+proc release_run {name cm dm idd {pre {}}} {
+    set deck [list "* made-up release: $name" "vcm cm 0 pwl($cm)" "edp outp cm dm 0 0.5" "edn outn cm dm 0 -0.5" \
+        "vdm dm 0 pwl($dm)" "rdm dm 0 1k" "vdd vdd 0 1.8" "iload vdd 0 pwl($idd)" \
+        ".control" "op" "let vocm_on_v = 0.8" "let vdm_on_mv = 0" "let idd_on_ma = 0.5" "set p_on = \$curplot" \
+        {*}$pre "tran 10n 5u 0 10n" {*}[::lustersizer::emit_benches::released lo 5 1] \
+        "print lo_cm_pct lo_dm_mv lo_idd_pct" ".endc" ".end"]
+    set log [deck_run rl-$name $deck]
+    lmap f {lo_cm_pct lo_dm_mv lo_idd_pct} {format %.3f [printed_value $log $f]}
 }
 
-test spread-orders {the largest less the least, in % of the first, whatever the order} -body {
-    list [spread_run up {i1 i2 i3}] [spread_run down {i1 i3 i2}]
-} -result {1.2000 1.2000}
+set flat_cm "0 0.8 5u 0.8"
+set flat_dm "0 0 5u 0"
+set flat_idd "0 0.5m 5u 0.5m"
 
-test spread-first-greatest {the greatest first: % of it} -body {
-    spread_run greatest {i2 i1 i3}
-} -result 1.1881
+test release-in-band {ends in the enabled state: 0 each} -body {
+    release_run band "0 0 0.5u 0.8 5u 0.8" "0 0.1 0.5u 0 5u 0" "0 0 0.5u 0.5m 5u 0.5m"
+} -result {0.000 0.000 0.000}
 
-test spread-equal {equal currents: 0} -body {
-    spread_run equal {i1 i1 i1}
-} -result 0.0000
+test release-cm-past {the common mode ends 1.1 % off (0.8088 V): 1.1 %, which fails the goal of 1} -body {
+    lindex [release_run cm-past "0 0 0.5u 0.8088 5u 0.8088" $flat_dm $flat_idd] 0
+} -result 1.100
 
-test spread-missing {a current that is not there fails the run} -body {
-    spread_run missing {i1 i4}
-} -returnCodes error -match glob -result {ngspice failed on sp-missing*}
+test release-cm-inside {the common mode ends 0.9 % off (0.7928 V): 0.9 %} -body {
+    lindex [release_run cm-inside "0 0 0.5u 0.7928 5u 0.7928" $flat_dm $flat_idd] 0
+} -result 0.900
+
+test release-dm-past {the differential output ends 1.1 mV off: 1.1 mV} -body {
+    lindex [release_run dm-past $flat_cm "0 0 0.5u 1.1m 5u 1.1m" $flat_idd] 1
+} -result 1.100
+
+test release-dm-inside {the differential output ends -0.9 mV off: 0.9 mV} -body {
+    lindex [release_run dm-inside $flat_cm "0 0 0.5u -0.9m 5u -0.9m" $flat_idd] 1
+} -result 0.900
+
+test release-idd-past {the supply current 1.1 % high over the last microsecond: 1.1 %} -body {
+    lindex [release_run idd-past $flat_cm $flat_dm "0 0.5m 3.9u 0.5m 3.91u 0.5055m 5u 0.5055m"] 2
+} -result 1.100
+
+test release-idd-average {a current 10 % high and low in turn over the last microsecond averages to the enabled value} -body {
+    set v [lindex [release_run idd-average $flat_cm $flat_dm "0 0.5m 4u 0.5m 4.001u 0.55m 4.5u 0.55m 4.501u 0.45m 5u 0.45m"] 2]
+    list [expr {$v < 0.01}] $v
+} -match glob -result {1 *}
+
+test release-idd-before-window {a current off before the last microsecond does not count: 0} -body {
+    lindex [release_run idd-before $flat_cm $flat_dm "0 0.9m 3.99u 0.9m 4u 0.5m 5u 0.5m"] 2
+} -result 0.000
+
+test release-stopped {a run stopped after 50 points, short of 5 us: 100 each, which fails every goal} -body {
+    release_run stopped $flat_cm $flat_dm $flat_idd {"stop after 50"}
+} -result {100.000 100.000 100.000}
+
+test release-missing-vector {a supply that is not there fails the run} -body {
+    deck_run rl-missing [list "* made-up release: no supply" "vcm outp 0 0.8" "vcn outn 0 0.8" ".control" "op" \
+        "let vocm_on_v = 0.8" "let vdm_on_mv = 0" "let idd_on_ma = 0.5" "set p_on = \$curplot" \
+        "tran 10n 5u 0 10n" {*}[::lustersizer::emit_benches::released lo 5 1] ".endc" ".end"]
+} -returnCodes error -match glob -result {ngspice failed on rl-missing*}
+
+# The worse of two releases, each order.
+proc worse_run {name a b} {
+    set deck [list "* made-up releases: $name" "v1 a 0 1" "r1 a 0 1k" ".control" "op" \
+        "let x = $a" "let y = $b" [::lustersizer::emit_benches::worse x y w] "print w" ".endc" ".end"]
+    format %.3f [printed_value [deck_run wr-$name $deck] w]
+}
+
+test release-worse-orders {the greater of 0.3 and 1.2, whichever comes first} -body {
+    list [worse_run up 0.3 1.2] [worse_run down 1.2 0.3] [worse_run equal 0.7 0.7]
+} -result {1.200 1.200 0.700}
 
 # The sign and value lines of bench overload on a made-up differential output (PWL on node
 # dm, a 10 ns step), the sign judged from 0.3 us to 2.1 us as the bench judges it with its

@@ -1,5 +1,3 @@
-# crossings.test -- the configuration reader (lib/lustersizer/limits.tcl) and `lustersizer
-# crossings` (lib/lustersizer/crossings.tcl), run against a stand-in signoff on PATH.
 source [file join [file dirname [info script]] common.tcl]
 source [file join lib lustersizer limits.tcl]
 source [file join lib lustersizer crossings.tcl]
@@ -169,8 +167,8 @@ test values-no-file {no values.csv fails} -body {
     error_of {::lustersizer::crossings::check_values [file join [scratch nofile] values.csv] {a} {tt_27} 1}
 } -match glob -result {*values.csv: cannot read}
 
-# A stand-in for signoff on PATH: prints a row line, copies $FAKE_VALUES to OUT/spec/values.csv
-# and exits with $FAKE_EXIT.
+# A stand-in for signoff on PATH: prints a row line, copies $FAKE_VALUES/RUN.csv to
+# OUT/spec/values.csv (RUN the last part of OUT) and exits with $FAKE_EXIT.
 proc fake_signoff {dir} {
     set bin [file normalize [file join $dir bin]]
     write_file [file join $bin signoff] {#!/bin/sh
@@ -180,7 +178,7 @@ while [ $# -gt 0 ]; do
   shift
 done
 mkdir -p "$out/spec"
-cp "$FAKE_VALUES" "$out/spec/values.csv"
+cp "$FAKE_VALUES/$(basename "$out").csv" "$out/spec/values.csv"
 echo "row startup, met: 0.2 us (at most 2) at tt_27 vdd=1.71"
 exit "$FAKE_EXIT"
 }
@@ -188,22 +186,47 @@ exit "$FAKE_EXIT"
     return $bin
 }
 
+# A copy of bin, lib and signoff under DIR, so that no run reads the clone's build/; with
+# BUILT, a stand-in for each file of build/ that the runs read.
+proc crossings_tree {dir built} {
+    set tree [file join $dir tree]
+    file mkdir $tree
+    foreach item {bin lib signoff} {
+        file copy $item $tree
+    }
+    if {$built} {
+        foreach path {build/gds/lstia_ota.gds build/views/cells/lstia_ota.spice} {
+            write_file [file join $tree $path] "stand-in\n"
+        }
+        foreach bench {op cm loop overload release ac_ol noise startup ramp} {
+            write_file [file join $tree build views benches $bench.sp] "* stand-in\n"
+        }
+    }
+    return $tree
+}
+
+# Runs `lustersizer crossings --jobs 1 RUNS` in TREE with the stand-in under DIR, which
+# exits with CODE; DIR/values holds each run's values.csv and DIR/out takes the runs.
+proc crossings_in {tree dir code args} {
+    set bin [fake_signoff $dir]
+    run_in $tree [list PATH $bin:$::env(PATH) FAKE_VALUES [file join $dir values] FAKE_EXIT $code] \
+        [info nameofexecutable] bin/lustersizer crossings --out [file join $dir out] --jobs 1 {*}$args
+}
+
 # Runs `lustersizer crossings low_supply` with the stand-in; the run's rows are the six of
 # benches startup and ramp at the seven locked corners, at 1.71 V.
 proc crossings_run {name cases code} {
     set dir [file normalize [scratch $name]]
-    set bin [fake_signoff $dir]
     set rows [::lustersizer::limits::rows_of $::limits {startup ramp}]
-    values_csv [file join $dir values.csv] $rows $cases {0.3 0.2}
-    run_in $::root [list PATH $bin:$::env(PATH) FAKE_VALUES [file join $dir values.csv] FAKE_EXIT $code] \
-        [info nameofexecutable] bin/lustersizer crossings --out [file join $dir out] --jobs 1 low_supply
+    values_csv [file join $dir values low_supply.csv] $rows $cases {0.3 0.2}
+    crossings_in [crossings_tree $dir 1] $dir $code low_supply
 }
 
 set ::low [lmap c $::locked { list $c vdd=1.71 }]
 
 test cli-complete {every case there: exit 0, the row lines and the run's time printed} -body {
     lassign [crossings_run complete_cli $::low 0] code out err
-    list $code [regexp {row startup, met} $out] [regexp {low_supply took \d+ s} $out] $err
+    list $code [regexp {row startup, met} $out] [regexp {low_supply \(1 of 1\) done, 7 cases in \d+ s} $out] $err
 } -result {0 1 1 {}}
 
 test cli-sim-fails {signoff sim exits 1: exit 1, naming the run} -body {
@@ -215,6 +238,64 @@ test cli-case-missing {a corner's cases missing though sim exits 0: exit 1} -bod
     lassign [crossings_run casemissing [lrange $::low 1 end] 0] code out err
     list $code [string match "*has a figure at 6 of 7 cases*" $err]
 } -result {1 1}
+
+test cli-progress {each run's case count before it starts, and its count and time when it ends} -body {
+    set dir [file normalize [scratch progress]]
+    set supply {}
+    foreach corner [dict keys [dict get $::limits corners]] {
+        foreach vdd {1.71 1.8 1.89} {
+            lappend supply [list $corner vdd=$vdd]
+        }
+    }
+    values_csv [file join $dir values supply.csv] [::lustersizer::limits::rows_of $::limits {op cm loop overload release}] $supply
+    values_csv [file join $dir values low_supply.csv] [::lustersizer::limits::rows_of $::limits {startup ramp}] $::low
+    lassign [crossings_in [crossings_tree $dir 1] $dir 0 supply low_supply] code out err
+    regsub -all -line {^  signoff sim .*$} $out {  signoff sim} out
+    regsub -all -line { in \d+ s$} $out { in N s} out
+    list $code [string trim $out] $err
+} -result [list 0 [join {
+{crossings: supply (1 of 2) starts, 57 cases (19 corners by 3 --at settings): the cheap benches, the overload and the release at every corner and supply}
+{  signoff sim}
+{  row startup, met: 0.2 us (at most 2) at tt_27 vdd=1.71}
+{crossings: supply (1 of 2) done, 57 cases (19 corners by 3 --at settings) in N s}
+{crossings: low_supply (2 of 2) starts, 7 cases: the starts at the locked corners, 1.71 V}
+{  signoff sim}
+{  row startup, met: 0.2 us (at most 2) at tt_27 vdd=1.71}
+{crossings: low_supply (2 of 2) done, 7 cases in N s}
+{crossings: 2 runs in N s}
+} \n] {}]
+
+test cli-unbuilt {no build: exit 2 with one line naming what to build, signoff never run} -body {
+    set dir [file normalize [scratch unbuilt]]
+    lassign [crossings_in [crossings_tree $dir 0] $dir 0 low_supply] code out err
+    list $code [regexp crossings: $out] $err [file exists [file join $dir out]]
+} -result [list 2 0 "lustersizer: crossings: build/gds/lstia_ota.gds and 3 other inputs are not built (make gds builds them)\n" 0]
+
+test cli-unbuilt-gds {the views built but the layout empty: exit 2, naming the layout} -body {
+    set dir [file normalize [scratch unbuilt_gds]]
+    set tree [crossings_tree $dir 1]
+    write_file [file join $tree build gds lstia_ota.gds] ""
+    lassign [crossings_in $tree $dir 0 low_supply] code out err
+    list $code [regexp crossings: $out] $err [file exists [file join $dir out]]
+} -result [list 2 0 "lustersizer: crossings: build/gds/lstia_ota.gds is not built (make gds builds it)\n" 0]
+
+test unbuilt-each-once {the inputs of two runs, each named once, a bench's deck only for its own runs} -body {
+    set tree [crossings_tree [file normalize [scratch unbuilt_once]] 0]
+    write_file [file join $tree build views benches noise.sp] "* stand-in\n"
+    ::lustersizer::crossings::unbuilt {low_supply crossing} $tree
+} -result {build/gds/lstia_ota.gds build/views/cells/lstia_ota.spice build/views/benches/startup.sp build/views/benches/ramp.sp build/views/benches/ac_ol.sp}
+
+test unbuilt-named {the inputs checked are the layout, schematic and decks of signoff/lstia.toml} -body {
+    set named {}
+    foreach {-> path} [regexp -all -inline -line {^(?:layout|schematic|deck) = "([^"]*)"$} [slurp signoff/lstia.toml]] {
+        lappend named [string map [list "{cell}" lstia_ota] $path]
+    }
+    foreach {-> path} [regexp -all -inline -line {^command = "tclsh bin/lustersizer release (\S+)"$} [slurp signoff/lstia.toml]] {
+        lappend named $path
+    }
+    set checked [::lustersizer::crossings::unbuilt [dict keys $::lustersizer::crossings::runs] [scratch unbuilt_named]]
+    list [llength $checked] [lmap path $checked { expr {$path in $named ? [continue] : $path} }]
+} -result {11 {}}
 
 test cli-unknown-run {a run that does not exist: exit 1} -body {
     lassign [lustersizer crossings --out [scratch unknown] nokit] code out err

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+source [file join lib lustersizer table_file.tcl]
 
 # near the schematic's operating point at tt_27
 set ::figures {
@@ -20,12 +21,13 @@ proc noise_table {dir} {
         {pfet_01v8 27 0.5 5 -1.34 -9e-06 4.6e-05 9e-25 1.1e-25 1.2 12}
         {pfet_01v8 27 0.5 20 -0.74 -4e-09 8.4e-08 7e-28 5e-31 0.5 0.07}
     }
+    set text [slurp tests/cases/tables/noise.tsv]
+    foreach row $rows {
+        append text [join $row \t]\n
+    }
     set path [file join $dir noise.tsv]
     set chan [open $path w]
-    puts -nonewline $chan [slurp tests/cases/tables/noise.tsv]
-    foreach row $rows {
-        puts $chan [join $row \t]
-    }
+    puts -nonewline $chan [::lustersizer::table_file::seal $text]
     close $chan
     return $path
 }

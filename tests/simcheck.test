@@ -1,6 +1,3 @@
-# simcheck.test -- the second computation: the emitted op bench run in ngspice at tt 27 C
-# must draw the sum of the sizing's branch currents within 15 %. Also the parts of the
-# harness on bad input: each must fail, never pass or skip.
 source [file join [file dirname [info script]] common.tcl]
 
 set views [scratch views]
@@ -26,7 +23,7 @@ test op-idd {idd_ma of the op bench at tt 27 C is within 15 % of the sizing's cu
     puts [format "op at tt 27 C: idd_ma = %s, sizing %.4f mA" $idd $expected]
     ::lustersizer::simcheck::agree idd_ma $idd $expected 0.15
     list [printed $log] [::lustersizer::simcheck::figure $log ipd_na]
-} -match glob -result {{idd_ma vocm_v ipd_na idd_out_lo_o1_hi_ma idd_out_hi_o1_lo_ma idd_out_lo_o1_lo_ma idd_out_hi_o1_hi_ma dc_spread_pct} *}
+} -match glob -result {{idd_ma vocm_v ipd_na} *}
 
 # Runs an emitted bench at a corner, with lines added after its title; returns its log.
 proc run_bench_at {bench corner temp {extra {}}} {

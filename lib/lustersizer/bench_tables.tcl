@@ -1,7 +1,3 @@
-# bench_tables.tcl -- the tables' benchmark: the five corners with one model load each,
-# the typical corner again with one ngspice process a length, and the cost the sizer pays
-# a corner: loading the table and 1,000 lookups. It prints times; it judges nothing.
-
 namespace eval ::lustersizer::bench_tables {}
 
 proc ::lustersizer::bench_tables::build {corners split out jobs} {
@@ -11,9 +7,11 @@ proc ::lustersizer::bench_tables::build {corners split out jobs} {
     return [list [dict get $result seconds] [dict get $result loads]]
 }
 
-# 1,000 lookups drawn with a fixed seed; where: one temperature and the table's own
-# lengths (the sizer's requests at one locked corner), or every temperature and lengths
-# between the table's. Returns the seconds they took and the count that failed.
+# 1,000 lookups drawn with a fixed seed at the table's lengths; where: corner (27 C, the
+# sizer's requests at one locked corner) or grid (every temperature of the table). VDS,
+# VSB and gm/ID (5 to 20 S/A) are drawn anywhere in range. Returns the seconds they took
+# and the count the lookup refused, which are requests outside the tables (a gm/ID above
+# the top of a curve); any other error stops the benchmark.
 proc ::lustersizer::bench_tables::lookups {dir corner where} {
     set grid [::lustersizer::table_file::grid [file join $dir $corner.tsv]]
     set devices [dict get $grid devices]
@@ -21,26 +19,24 @@ proc ::lustersizer::bench_tables::lookups {dir corner where} {
     set vsb [dict get $grid vsb]
     set temps [dict get $grid temps]
     expr {srand(1)}
-    set failed 0
+    set refused 0
     set start [clock microseconds]
     for {set i 0} {$i < 1000} {incr i} {
         set device [lindex [dict keys $devices] [expr {int(rand() * [dict size $devices])}]]
         set lengths [dict get $devices $device]
-        if {$where eq "corner"} {
-            set temp 27
-            set l [lindex $lengths [expr {int(rand() * [llength $lengths])}]]
-        } else {
-            set temp [expr {[lindex $temps 0] + rand() * ([lindex $temps end] - [lindex $temps 0])}]
-            set l [expr {[lindex $lengths 0] + rand() * ([lindex $lengths end] - [lindex $lengths 0])}]
-        }
+        set l [lindex $lengths [expr {int(rand() * [llength $lengths])}]]
+        set temp [expr {$where eq "corner" ? 27 : [lindex $temps [expr {int(rand() * [llength $temps])}]]}]
         set d [expr {[lindex $vds 0] + rand() * ([lindex $vds end] - [lindex $vds 0])}]
         set s [expr {[lindex $vsb 0] + rand() * ([lindex $vsb end] - [lindex $vsb 0])}]
         set gmid [expr {5 + 15 * rand()}]
-        if {[catch {::lustersizer::lookup::point $dir $corner $device $temp $l $d $s $gmid}]} {
-            incr failed
+        if {[catch {::lustersizer::lookup::point $dir $corner $device $temp $l $d $s $gmid} message options]} {
+            if {[dict get $options -errorcode] ne "LUSTERSIZER"} {
+                return -options $options $message
+            }
+            incr refused
         }
     }
-    return [list [expr {([clock microseconds] - $start) / 1e6}] $failed]
+    return [list [expr {([clock microseconds] - $start) / 1e6}] $refused]
 }
 
 proc ::lustersizer::bench_tables::run {jobs} {
@@ -59,10 +55,10 @@ proc ::lustersizer::bench_tables::run {jobs} {
         set start [clock microseconds]
         ::lustersizer::lookup::load $five tt
         set load [expr {([clock microseconds] - $start) / 1e6}]
-        lassign [lookups $five tt $where] seconds failed
+        lassign [lookups $five tt $where] seconds refused
         puts [format "load_tt_s = %.3f" $load]
         puts [format "lookups_1000_%s_s = %.3f" $where $seconds]
-        puts [format "lookups_1000_%s_failed = %d" $where $failed]
+        puts [format "lookups_1000_%s_outside_tables = %d" $where $refused]
         puts [format "load_and_lookups_%s_s = %.3f" $where [expr {$load + $seconds}]]
     }
 }

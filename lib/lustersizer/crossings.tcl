@@ -8,8 +8,8 @@ variable ::lustersizer::crossings::config signoff/crossings.toml
 # a deck of the run does not use, so Cf is set only on the benches that hold it.
 variable ::lustersizer::crossings::runs {
     supply {
-        benches {op cm loop overload} corners all at {vdd=1.71,1.8,1.89}
-        about "the cheap benches and the overload at every corner and supply"
+        benches {op cm loop overload release} corners all at {vdd=1.71,1.8,1.89}
+        about "the cheap benches, the overload and the release at every corner and supply"
     }
     crossing {
         benches {ac_ol noise startup ramp} corners crossing at {}
@@ -24,13 +24,40 @@ variable ::lustersizer::crossings::runs {
         about "Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept)"
     }
     rf_cf_kept {
-        benches {op loop noise startup ramp} corners {tt_27 ss_m40 ff_125} at {rf=7.5k}
+        benches {op loop noise startup ramp release} corners {tt_27 ss_m40 ff_125} at {rf=7.5k}
         about "Rf 7.5 kOhm, Cf 2.2 pF"
     }
 }
 
-proc ::lustersizer::crossings::fail {message} {
-    return -code error -errorcode LUSTERSIZER $message
+# What signoff sim reads of build/ for a run, as signoff/lstia.toml names it, {bench} for each
+# bench of the run. make gds builds them all.
+variable ::lustersizer::crossings::inputs {
+    build/gds/lstia_ota.gds
+    build/views/cells/lstia_ota.spice
+    build/views/benches/{bench}.sp
+}
+
+proc ::lustersizer::crossings::fail {message {code LUSTERSIZER}} {
+    return -code error -errorcode $code $message
+}
+
+# The inputs of the runs NAMES that are missing or empty under ROOT, each once.
+proc ::lustersizer::crossings::unbuilt {names {root .}} {
+    variable runs
+    variable inputs
+    set missing {}
+    foreach name $names {
+        foreach bench [dict get $runs $name benches] {
+            foreach pattern $inputs {
+                set path [string map [list \{bench\} $bench] $pattern]
+                set full [file join $root $path]
+                if {$path ni $missing && (![file isfile $full] || [file size $full] == 0)} {
+                    lappend missing $path
+                }
+            }
+        }
+    }
+    return $missing
 }
 
 # The corner names of RUN's corners entry, from the configuration read by limits::read.
@@ -111,8 +138,9 @@ proc ::lustersizer::crossings::check_values {path rows corners count} {
 }
 
 # Runs every run of RUNS (default: all) with signoff sim into OUT/NAME, JOBS at once.
-# Prints signoff's row lines and each run's time; fails at the first run that fails or
-# leaves a case without its figure.
+# Prints each run's case count before it and its time after it, with signoff's row lines
+# between. Fails with errorcode {LUSTERSIZER UNBUILT} before any run when an input is not
+# built, and at the first run that fails or leaves a case without its figure.
 proc ::lustersizer::crossings::run {out jobs {names {}}} {
     variable config
     variable runs
@@ -120,11 +148,24 @@ proc ::lustersizer::crossings::run {out jobs {names {}}} {
     if {![llength $names]} {
         set names [dict keys $runs]
     }
-    set start [clock milliseconds]
     foreach name $names {
         if {![dict exists $runs $name]} {
             fail "no run named $name (runs: [join [dict keys $runs] {, }])"
         }
+    }
+
+    set missing [unbuilt $names]
+    if {[llength $missing] == 1} {
+        fail "[lindex $missing 0] is not built (make gds builds it)" {LUSTERSIZER UNBUILT}
+    } elseif {[llength $missing]} {
+        fail "[lindex $missing 0] and [expr {[llength $missing] - 1}] other inputs are not built (make gds builds them)" \
+            {LUSTERSIZER UNBUILT}
+    }
+
+    set start [clock milliseconds]
+    set number 0
+    foreach name $names {
+        incr number
         set run [dict get $runs $name]
         set corners [corners_of $limits $run]
         set benches [dict get $run benches]
@@ -134,7 +175,12 @@ proc ::lustersizer::crossings::run {out jobs {names {}}} {
         foreach option [dict get $run at] {
             lappend command --at $option
         }
-        puts "crossings: $name, [dict get $run about]: [join $command]"
+        set cases [case_count $corners [dict get $run at]]
+        set settings [expr {$cases / [llength $corners]}]
+        set count "$cases cases[expr {$settings > 1 ? " ([llength $corners] corners by $settings --at settings)" : ""}]"
+        puts "crossings: $name ($number of [llength $names]) starts, $count: [dict get $run about]"
+        puts "  [join $command]"
+
         set began [clock milliseconds]
         set chan [open |[concat $command [list 2>@1]] r]
         set printed {}
@@ -148,9 +194,10 @@ proc ::lustersizer::crossings::run {out jobs {names {}}} {
             puts [join [lrange $printed end-20 end] \n]
             fail "$name: signoff sim failed: [lindex [split $message \n] 0]"
         }
-        check_values [file join $folder spec values.csv] $rows $corners \
-            [case_count $corners [dict get $run at]]
-        puts [format "crossings: %s took %.0f s" $name [expr {([clock milliseconds] - $began) / 1000.0}]]
+        check_values [file join $folder spec values.csv] $rows $corners $cases
+        puts [format "crossings: %s (%d of %d) done, %s in %.0f s" $name $number [llength $names] $count \
+            [expr {([clock milliseconds] - $began) / 1000.0}]]
     }
-    puts [format "crossings: %d runs in %.0f s" [llength $names] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    puts [format "crossings: %d run%s in %.0f s" [llength $names] [expr {[llength $names] == 1 ? "" : "s"}] \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

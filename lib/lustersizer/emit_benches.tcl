@@ -1,7 +1,3 @@
-# emit_benches.tcl -- the ngspice benches that signoff runs. signoff supplies models,
-# temperature and cells, so a deck has none of them: a title line, {vdd} supplies, the
-# cell as xdut, and each figure printed as "name = value" from its .control block.
-
 namespace eval ::lustersizer::emit_benches {}
 
 # Returns {benches/NAME.sp text ...} for every bench signoff runs.
@@ -16,7 +12,8 @@ proc ::lustersizer::emit_benches::views {sizing sizingpath} {
         benches/startup.sp [startup "* startup: start-up from an EN edge and releases from the rails; $from" $sizing] \
         benches/ramp.sp  [ramp "* ramp: start-up after a VDD ramp with EN tied high; $from" $sizing] \
         benches/burst.sp [burst "* burst: start-up in each of 20 EN cycles, 5 us on and 5 us off; $from" $sizing] \
-        benches/overload.sp [overload "* overload: a differential input of 2.8 times full scale for 2 us, then the recovery; $from" $sizing]]
+        benches/overload.sp [overload "* overload: a differential input of 2.8 times full scale for 2 us, then the recovery; $from" $sizing] \
+        benches/release.sp [release "* release: every net released from each rail, EN high, ends in the enabled state; $from" $sizing]]
 }
 
 # The TIA's network, as bench elements until lstia_fb is drawn (its pending row says so):
@@ -113,27 +110,6 @@ proc ::lustersizer::emit_benches::bounds_check {sizing inst suf kind margin} {
         "end"]
 }
 
-# After an operating point of bench op's one-DC-state check started from the rails, START:
-# where a watched node lies more than 0.1 V outside the rails, a solution no circuit reaches
-# (the poly resistors' voltage coefficient), st_out is 1 and an echo line says so; the
-# start's supply current then counts as 0, which puts dc_spread_pct at 100 % or more and
-# fails its goal with a number where the range check would void the whole run.
-proc ::lustersizer::emit_benches::start_check {sizing start} {
-    variable watched
-    return [list \
-        "let rng_hi = @vdd\[dc\] + 0.1" \
-        "let rng_lo = -0.1" \
-        "let st_out = 0" \
-        "foreach node [join $watched]" \
-        "if v(\$node) > rng_hi or v(\$node) < rng_lo" \
-        "let st_out = 1" \
-        "end" \
-        "end" \
-        "if st_out > 0" \
-        "echo \"start $start: a watched node lies more than 0.1 V outside the rails; its supply current counts as 0\"" \
-        "end"]
-}
-
 # After an operating point: 0.1 V beyond the rails.
 proc ::lustersizer::emit_benches::range_check {sizing {inst xdut} {suf ""}} {
     bounds_check $sizing $inst $suf op 0.1
@@ -162,21 +138,11 @@ proc ::lustersizer::emit_benches::solver {} {
         "option gmin=1e-10 itl2=300"]
 }
 
-# Control lines of bench op's starts from the rails: where Newton's method, gmin and source
-# stepping miss, ngspice's transient fallback runs 10 ms in steps of at most 1 us (its
-# default, 10 us in 100 ns steps, left a start at ss -40 C 4.4 % off in supply current, a
-# state still moving, read as a second DC state; 10 ms settles it within 0.06 %).
+# Where Newton's method, gmin and source stepping miss, ngspice's transient fallback runs
+# 10 ms in steps of at most 1 us. Its default, 10 us in 100 ns steps, left an operating
+# point started from the rails at ss -40 C 4.4 % off in supply current, still moving.
 proc ::lustersizer::emit_benches::settled_fallback {} {
     return [list "optran 1 1 1 1u 10m 0"]
-}
-
-# The one-DC-state check of bench op: starting points with the outputs (and the inputs,
-# through Rf, and the sensed common mode) and the stage-1 outputs at the rails, LO or HI.
-variable ::lustersizer::emit_benches::dc_starts {
-    out_lo_o1_hi {out lo o1 hi}
-    out_hi_o1_lo {out hi o1 lo}
-    out_lo_o1_lo {out lo o1 lo}
-    out_hi_o1_hi {out hi o1 hi}
 }
 
 # .nodeset lines that start the copy INST, its port nets ending in SUF, with the outputs
@@ -191,28 +157,8 @@ proc ::lustersizer::emit_benches::start_nodesets {sizing inst suf out o1} {
         ".nodeset v($inst.xcm.vcmref)=$vcm v($inst.xcm.vpark)=$vcm v($inst.pref)=$pref v($inst.nref)=0.72 v($inst.xbias.nrs)=0.1"]
 }
 
-# Control lines that set OUT to the largest minus the least of the vector expressions
-# VALUES, in % of the first: max(a, b) = (a + b + |a - b|)/2, min(a, b) = (a + b - |a - b|)/2.
-proc ::lustersizer::emit_benches::spread {values out} {
-    set first [lindex $values 0]
-    set lines [list "* the largest and the least supply current, max(a, b) = (a + b + |a - b|)/2" \
-        "let dc_hi = $first" "let dc_lo = $first"]
-    foreach x [lrange $values 1 end] {
-        lappend lines \
-            "let dc_hi = (dc_hi + $x + abs(dc_hi - $x))/2" \
-            "let dc_lo = (dc_lo + $x - abs(dc_lo - $x))/2"
-    }
-    lappend lines "let $out = 100*(dc_hi - dc_lo)/$first"
-    return $lines
-}
-
-# Bench op: supply current on and off, the output common mode, and the one-DC-state check.
-# The start points are parameters of the .nodeset lines: alterparam and reset (which keeps
-# the deck, its models and cells, and re-reads the start points) give each start of
-# dc_starts its own operating point, which must draw the supply current of the first.
-# dc_spread_pct is the largest minus the least of those currents, in % of idd_ma.
+# Bench op: supply current on and off and the output common mode.
 proc ::lustersizer::emit_benches::op {title sizing} {
-    variable dc_starts
     variable o1_start
     set supply [::lustersizer::sizing::fmt [dict get $sizing vdd]]
     set vcm [::lustersizer::sizing::fmt [dict get $sizing vcm]]
@@ -222,10 +168,8 @@ proc ::lustersizer::emit_benches::op {title sizing} {
         "vdd vdd 0 {vdd}" \
         "ven en 0 {vdd}" \
         {*}[dut $sizing xdut {inp inn outp outn outp outn} vdd en 0] \
-        "* start from the output common mode of the sizing, the stage-1 outputs near the stage-2" \
-        "* gates; the one-DC-state check moves these start points to the rails" \
-        ".param out_start=$vcm o1_start=$o1_start" \
-        {*}[start_nodesets $sizing xdut "" "{out_start}" "{o1_start}"] \
+        "* start from the output common mode of the sizing, the stage-1 outputs near the stage-2 gates" \
+        {*}[start_nodesets $sizing xdut "" $vcm $o1_start] \
         {*}[detector_nodesets xdut] \
         "* the TIA's feedback resistors, each output back to the opposite input" \
         "rfp outp inn {rf}" \
@@ -240,37 +184,15 @@ proc ::lustersizer::emit_benches::op {title sizing} {
         "* the output common mode, against the sizing's $vcm V" \
         "let vocm_v = (v(outp) + v(outn))/2" \
         "print vocm_v" \
-        "set p_on = \$curplot" \
         "* ipd at ngspice's default gmin, whose leakage would show in a current of tens of nA" \
         "option gmin=1e-12" \
         "alter ven dc 0" \
         "op" \
         {*}[range_check $sizing] \
         "let ipd_na = -i(vdd)*1e9" \
-        "print ipd_na"]
-    dict for {name s} $dc_starts {
-        set v [dict map {k x} $s { expr {$x eq "lo" ? 0 : "\$&sup"} }]
-        lappend out \
-            "* start $name: outputs at [expr {[dict get $s out] eq "lo" ? "0 V" : "the supply"}], stage-1 outputs at [expr {[dict get $s o1] eq "lo" ? "0 V" : "the supply"}], EN high" \
-            "let sup = @vdd\[dc\]" \
-            "alterparam out_start=[dict get $v out]" \
-            "alterparam o1_start=[dict get $v o1]" \
-            "reset" \
-            {*}[solver] \
-            {*}[settled_fallback] \
-            "op" \
-            {*}[start_check $sizing $name] \
-            "let idd_${name}_ma = -i(vdd)*1e3*(1 - st_out)" \
-            "print idd_${name}_ma" \
-            "set p_$name = \$curplot"
-    }
-    lappend out \
-        {*}[spread [list "{\$p_on}.idd_ma" {*}[lmap name [dict keys $dc_starts] {
-            string cat "{\$p_$name}.idd_${name}_ma"
-        }]] dc_spread_pct] \
-        "print dc_spread_pct" \
+        "print ipd_na" \
         ".endc" \
-        ".end"
+        ".end"]
     return "[join $out \n]\n"
 }
 
@@ -955,5 +877,93 @@ proc ::lustersizer::emit_benches::overload {title sizing} {
         "print sign_ok vod_v iin_ua recover_us" \
         ".endc" \
         ".end"]
+    return "[join $out \n]\n"
+}
+
+# Release windows, us, and the transient's limits by count. Steps of up to 50 ns let the
+# solver jump at fs 125 C, 1.89 V to nodes 27 V outside the rails 0.31 us after the release
+# from 0 V, a state no circuit reaches, before it came back to the enabled state.
+variable ::lustersizer::emit_benches::release_run {window 5 average 1 points 4000 tmax 20 trtol 1}
+
+# Control lines that judge the end of a release NAME against the enabled values of the
+# plot named by p_on: NAME_cm_pct and NAME_dm_mv from the last point, NAME_idd_pct from the
+# supply current averaged over the last AVERAGE us of a WINDOW us run, since the transient's
+# current ripples. A run stopped before its end gives 100 for each, with an echo line.
+proc ::lustersizer::emit_benches::released {name window average} {
+    set from [expr {$window - $average}]
+    return [list \
+        "let rl_t = time" \
+        "let rl_n = length(rl_t)" \
+        "let ${name}_cm_pct = 100" \
+        "let ${name}_dm_mv = 100" \
+        "let ${name}_idd_pct = 100" \
+        "if rl_t\[rl_n - 1\] lt ${window}e-6 - 1e-12" \
+        "echo \"release $name: the run stopped before its end; its figures are 100\"" \
+        "else" \
+        "meas tran rl_${name}_idd_a avg i(vdd) from=${from}u to=${window}u" \
+        "let rl_cm = (v(outp)\[rl_n - 1\] + v(outn)\[rl_n - 1\])/2" \
+        "let rl_dm = v(outp)\[rl_n - 1\] - v(outn)\[rl_n - 1\]" \
+        "let ${name}_cm_pct = 100*abs(rl_cm - {\$p_on}.vocm_on_v)/abs({\$p_on}.vocm_on_v)" \
+        "let ${name}_dm_mv = abs(rl_dm*1e3 - {\$p_on}.vdm_on_mv)" \
+        "let ${name}_idd_pct = 100*abs(-rl_${name}_idd_a*1e3 - {\$p_on}.idd_on_ma)/abs({\$p_on}.idd_on_ma)" \
+        "end"]
+}
+
+# max(a, b) = (a + b + |a - b|)/2
+proc ::lustersizer::emit_benches::worse {a b out} {
+    return "let $out = ($a + $b + abs($a - $b))/2"
+}
+
+# Bench release, the one-DC-state check: every net of the cell released from 0 V and from
+# the supply, EN high, must end in the enabled state. The nets of an extracted cell are
+# known only on the netlist signoff hands over, so this is a template: `lustersizer
+# release` adds a .ic line of every net at {rel} and runs it. The .ic lines hold through
+# the transient's initial operating point (no uic), then let go at t = 0.
+proc ::lustersizer::emit_benches::release {title sizing} {
+    variable release_run
+    dict with release_run {}
+    set out [list $title \
+        ".param vdd=[::lustersizer::sizing::fmt [dict get $sizing vdd]]" \
+        [params] \
+        ".param rel=0" \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        {*}[dut $sizing xdut {inp inn outp outn outp outn}] \
+        {*}[network] \
+        "* .ic lines of every net at {rel} follow here" \
+        ".control" \
+        {*}[solver] \
+        {*}[settled_fallback] \
+        "op" \
+        {*}[range_check $sizing] \
+        "* the enabled values" \
+        "let idd_on_ma = -i(vdd)*1e3" \
+        "let vocm_on_v = (v(outp) + v(outn))/2" \
+        "let vdm_on_mv = (v(outp) - v(outn))*1e3" \
+        "print idd_on_ma vocm_on_v vdm_on_mv" \
+        "set p_on = \$curplot"]
+    foreach name {lo hi} {
+        lappend out \
+            "* every net released from [expr {$name eq "lo" ? "0 V" : "the supply"}]" \
+            "let sup = @vdd\[dc\]" \
+            "alterparam rel=[expr {$name eq "lo" ? 0 : "\$&sup"}]" \
+            "reset" \
+            {*}[solver] \
+            "option trtol=$trtol" \
+            "stop after $points" \
+            "tran ${tmax}n ${window}u 0 ${tmax}n" \
+            "let ${name}_points = length(time)" \
+            "print ${name}_points" \
+            {*}[tran_range_check $sizing] \
+            {*}[released $name $window $average] \
+            "print ${name}_cm_pct ${name}_dm_mv ${name}_idd_pct" \
+            "set p_$name = \$curplot"
+    }
+    lappend out \
+        "* the worse release" \
+        {*}[lmap f {cm_pct dm_mv idd_pct} {worse "{\$p_lo}.lo_$f" "{\$p_hi}.hi_$f" $f}] \
+        "print cm_pct dm_mv idd_pct" \
+        ".endc" \
+        ".end"
     return "[join $out \n]\n"
 }

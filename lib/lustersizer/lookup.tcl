@@ -1,10 +1,3 @@
-# lookup.tcl -- a device's figures at a bias and gm/ID, interpolated between the points of
-# the tables: linearly in temperature, L, VDS and VSB, and along each curve in gm/ID on its
-# falling side, from the curve's largest gm/ID inside the weak-inversion bound to VGS 1.8 V.
-# Rows beyond the bound are never used. A request outside the tables is an error naming
-# the axis and its range; nothing is extrapolated. Voltages go in and come out as
-# magnitudes, for either polarity.
-
 namespace eval ::lustersizer::lookup {
     variable pi 3.14159265358979
 }
@@ -14,8 +7,9 @@ proc ::lustersizer::lookup::fail {message} {
 }
 
 # The grid points around value on axis: {index weight ...}, one pair on a grid point.
-# Within slack (relative) of a point counts as on it.
-proc ::lustersizer::lookup::bracket {name value points unit where {slack 1e-9}} {
+# Within slack (relative) of a point counts as on it. With between 0 a value between two
+# points fails naming them all.
+proc ::lustersizer::lookup::bracket {name value points unit where {slack 1e-9} {between 1}} {
     if {![string is double -strict $value]} {
         fail "$name \"$value\" is not a number"
     }
@@ -32,6 +26,9 @@ proc ::lustersizer::lookup::bracket {name value points unit where {slack 1e-9}} 
         if {abs($value - [lindex $points $i]) <= $slack} {
             return [list $i 1.0]
         }
+    }
+    if {!$between} {
+        fail "$name [format %.10g $value] $unit lies between the table's values [join $points {, }] $unit, and only those are looked up ($where)"
     }
     for {set i 0} {$i < [llength $points] - 1} {incr i} {
         set a [lindex $points $i]
@@ -111,8 +108,8 @@ proc ::lustersizer::lookup::gamma {noisepath device temp l gmid} {
     set temps [dict get $table temps]
     set lengths [dict get $table lengths $device]
     set sum 0.0
-    foreach {ti tw} [bracket temp $temp $temps C $noisepath] {
-        foreach {li lw} [bracket L $l $lengths um $noisepath] {
+    foreach {ti tw} [bracket temp $temp $temps C $noisepath 1e-9 0] {
+        foreach {li lw} [bracket L $l $lengths um $noisepath 1e-9 0] {
             set t [lindex $temps $ti]
             set len [lindex $lengths $li]
             if {![dict exists $table groups $device,$t,$len]} {
@@ -142,7 +139,8 @@ proc ::lustersizer::lookup::load {dir corner} {
     ::lustersizer::table_file::open_noise [file join $dir noise.tsv]
 }
 
-# A device at corner, temperature (C), L (um), VDS and VSB (V, magnitudes) and gm/ID (S/A):
+# A device at corner, temperature (C) and L (um) of the grid, VDS and VSB (V, magnitudes,
+# interpolated) and gm/ID (S/A):
 # a dict of id_w (A/um), vgs (V), gm_w and gds_w (S/um), gm_gds, ft (Hz), cgg_w (F/um) and
 # gamma (from the typical corner's noise table).
 proc ::lustersizer::lookup::point {dir corner device temp l vds vsb gmid} {
@@ -168,9 +166,11 @@ proc ::lustersizer::lookup::point {dir corner device temp l vds vsb gmid} {
     set temps [dict get $grid temps]
     set vdss [dict get $grid vds]
     set vsbs [dict get $grid vsb]
+    # Temperature and L are never interpolated, because ID/W bends far from linear between
+    # their points (a linear lookup at 85 C missed ngspice by 64 %).
     set sums {0.0 0.0 0.0 0.0}
-    foreach {ti tw} [bracket temp $temp $temps C $path] {
-        foreach {li lw} [bracket L $l $lengths um "$device, $path"] {
+    foreach {ti tw} [bracket temp $temp $temps C $path 1e-9 0] {
+        foreach {li lw} [bracket L $l $lengths um "$device, $path" 1e-9 0] {
             foreach {di dw} [bracket VDS $vds $vdss V $path] {
                 foreach {si sw} [bracket VSB $vsb $vsbs V $path] {
                     set at [list $device [lindex $temps $ti] [lindex $lengths $li] [lindex $vdss $di] [lindex $vsbs $si]]

@@ -1,10 +1,3 @@
-# table_file.tcl -- reads the tables that `lustersizer tables` writes. A gm/ID table is
-# read whole; its rows have a fixed width, so its size tells a truncated table and each
-# curve lies at a known offset. Its header, size and the first and last row of every
-# curve are checked on loading, and each curve's rows when a lookup first uses them (a
-# corner holds over half a million rows). Every fault is an error naming the file; the
-# error code is LUSTERSIZER.
-
 namespace eval ::lustersizer::table_file {
     variable tables
     variable curves
@@ -16,23 +9,93 @@ proc ::lustersizer::table_file::fail {path message} {
     return -code error -errorcode LUSTERSIZER "$path: $message"
 }
 
-proc ::lustersizer::table_file::slurp {path} {
+proc ::lustersizer::table_file::open_file {path} {
     if {![file exists $path]} {
         fail $path "no such table (build it with: make tables)"
     }
+    if {[catch {open $path} chan]} {
+        fail $path "cannot read: $chan"
+    }
+    fconfigure $chan -translation binary
+    return $chan
+}
+
+# the rest of a file from chan, a byte array
+proc ::lustersizer::table_file::read_rest {path chan} {
     if {[catch {
-        set chan [open $path]
-        fconfigure $chan -translation binary
         set text [read $chan [file size $path]]
         append text [read $chan]
         close $chan
     } message]} {
+        catch {close $chan}
         fail $path "cannot read: $message"
     }
+    return $text
+}
+
+proc ::lustersizer::table_file::slurp {path} {
+    set text [read_rest $path [open_file $path]]
     if {[string trim [string range $text 0 4095]] eq ""} {
         fail $path "the table is empty"
     }
     return $text
+}
+
+# A table's text with its row_count and row_crc32 lines set to its rows, the lines after
+# the column line (the first line that does not begin with #); count, when given, is the
+# count of those rows. The builder writes every table through it. The header is looked
+# for in the first 64 kB alone, and a corner's rows are not counted here, because each
+# pass over a corner's 98 MB string costs about half a second.
+proc ::lustersizer::table_file::seal {text {count ""}} {
+    set top [string range $text 0 65535]
+    set at 0
+    while {[string index $top $at] eq "#" && [set next [string first \n $top $at]] >= 0} {
+        set at [expr {$next + 1}]
+    }
+    set end [string first \n $top $at]
+    if {$end < 0} {
+        error "no column line in the first 64 kB"
+    }
+    set head [lmap line [split [string range $top 0 $at-1] \n] {
+        if {[regexp {^# row_(count|crc32) } $line]} continue
+        set line
+    }]
+    set rows [string range $text $end+1 end]
+    if {$count eq ""} {
+        set count [expr {[string length $rows] - [string length [string map {\n ""} $rows]]}]
+    }
+    return "[join [lrange $head 0 end-1] \n]\n# row_count $count\n# row_crc32 [format %08x [zlib crc32 $rows]]\n[string range $top $at $end]$rows"
+}
+
+# The header's row count, checked against the lines it counts; returns it.
+proc ::lustersizer::table_file::row_count {path fields lines} {
+    if {![dict exists $fields row_count]} {
+        fail $path "the header has no row_count line"
+    }
+    set count [dict get $fields row_count]
+    if {![regexp {^[0-9]+$} $count]} {
+        fail $path "the header's row_count line is garbled: \"$count\""
+    }
+    # no leading zero, which expr would read as octal
+    set count [expr {[string trimleft $count 0] eq "" ? 0 : [string trimleft $count 0]}]
+    if {$lines ne "" && $lines != $count} {
+        fail $path "holds $lines rows where its header counts $count (a row deleted or added)"
+    }
+    return $count
+}
+
+proc ::lustersizer::table_file::check_crc {path fields rows} {
+    if {![dict exists $fields row_crc32]} {
+        fail $path "the header has no row_crc32 line"
+    }
+    set want [dict get $fields row_crc32]
+    if {![regexp {^[0-9a-f]{8}$} $want]} {
+        fail $path "the header's row_crc32 line is garbled: \"$want\""
+    }
+    set got [format %08x [zlib crc32 $rows]]
+    if {$got ne $want} {
+        fail $path "its rows have crc32 $got where its header holds $want (a row changed since the table was written)"
+    }
 }
 
 # The "# key value" lines of a header into a dict, up to the column line; returns
@@ -95,13 +158,19 @@ proc ::lustersizer::table_file::open_table {path corner} {
         }
         return $path
     }
-    # the text stays a byte array: ranges of it are cheap, a string search through it is not
-    set text [slurp $path]
+    set chan [open_file $path]
+    set status [catch {read $chan 4096} head]
+    close $chan
+    if {$status} {
+        fail $path "cannot read: $head"
+    }
+    if {[string trim $head] eq ""} {
+        fail $path "the table is empty"
+    }
     set columns [join $::lustersizer::grid::columns \t]
-    set head [string range $text 0 4095]
     set at [string first "\n$columns\n" $head]
-    set head [split [expr {$at < 0 ? $head : [string range $head 0 $at]}] \n]
-    lassign [header $path $head "gm/ID table"] fields first
+    set lines [split [expr {$at < 0 ? $head : [string range $head 0 $at]}] \n]
+    lassign [header $path $lines "gm/ID table"] fields first
     check_models $path $fields $corner
     if {![dict exists $fields corner] || [dict get $fields corner] ne $corner} {
         fail $path "holds corner [expr {[dict exists $fields corner] ? [dict get $fields corner] : {none}}], not $corner"
@@ -109,6 +178,7 @@ proc ::lustersizer::table_file::open_table {path corner} {
     if {$at < 0} {
         fail $path "line [expr {$first + 1}] is not the column line"
     }
+
     set vgs "0 $::lustersizer::grid::vgs_max $::lustersizer::grid::vgs_step"
     if {![dict exists $fields vgs] || [dict get $fields vgs] ne $vgs} {
         fail $path "its VGS sweep is not $vgs"
@@ -126,12 +196,24 @@ proc ::lustersizer::table_file::open_table {path corner} {
     }
     set grid [dict create devices $devices temps [numbers $path $fields temps] \
         vds [numbers $path $fields vds] vsb [numbers $path $fields vsb]]
-    set base [expr {$at + [string length $columns] + 2}]
     set length [::lustersizer::grid::row_length]
     set rows [::lustersizer::grid::rows $grid]
-    if {[string length $text] - $base != $rows * $length} {
+    set count [row_count $path $fields ""]
+    if {$count != $rows} {
+        fail $path "its header counts $count rows where its grid holds $rows"
+    }
+
+    # The rows are read apart from the header, so their crc32 needs no copy of them. They
+    # stay a byte array: ranges of it are cheap, a string search through it is not.
+    set chan [open_file $path]
+    if {[catch {seek $chan [expr {$at + [string length $columns] + 2}]} message]} {
+        close $chan
+        fail $path "cannot read: $message"
+    }
+    set text [read_rest $path $chan]
+    if {[string length $text] != $rows * $length} {
         fail $path [format "holds %.6g rows of %d characters where its grid holds %d (a truncated, padded or garbled table)" \
-            [expr {([string length $text] - $base) / double($length)}] $length $rows]
+            [expr {[string length $text] / double($length)}] $length $rows]
     }
     set n [::lustersizer::grid::vgs_points]
     set first [expr {$first + 2}]
@@ -142,14 +224,14 @@ proc ::lustersizer::table_file::open_table {path corner} {
         set sign [::lustersizer::grid::polarity [lindex $curve 0]]
         foreach row [list $start [expr {$start + $n - 1}]] i [list 0 [expr {$n - 1}]] {
             set lead "$key\t[::lustersizer::grid::vgs_text $i $sign]\t"
-            set offset [expr {$base + $row * $length}]
+            set offset [expr {$row * $length}]
             if {[string range $text $offset [expr {$offset + [string length $lead] - 1}]] ne $lead} {
                 fail $path "line [expr {$first + $row}] is not the row of [string map {\t " "} [regsub -all { +} $lead " "]]"
             }
         }
         # the sign of the current against the device's polarity (not the threshold's: the
         # short pfet_01v8_lvt at fs and 125 C has a threshold of the other sign)
-        set offset [expr {$base + ($start + $n - 1) * $length}]
+        set offset [expr {($start + $n - 1) * $length}]
         set last [split [string range $text $offset [expr {$offset + $length - 2}]] \t]
         foreach column {id} {
             set value [lindex $last [lsearch -exact $::lustersizer::grid::columns $column]]
@@ -160,7 +242,8 @@ proc ::lustersizer::table_file::open_table {path corner} {
         dict set index $key $start
         incr start $n
     }
-    set tables($path) [dict create corner $corner grid $grid text $text base $base first $first index $index]
+    check_crc $path $fields $text
+    set tables($path) [dict create corner $corner grid $grid text $text first $first index $index]
     return $path
 }
 
@@ -189,9 +272,8 @@ proc ::lustersizer::table_file::curve {path device temp l vds vsb} {
     set sign [::lustersizer::grid::polarity $device]
     set n [::lustersizer::grid::vgs_points]
     set length [::lustersizer::grid::row_length]
-    set base [dict get $table base]
-    set lines [split [string range [dict get $table text] [expr {$base + $row * $length}] \
-        [expr {$base + ($row + $n) * $length - 2}]] \n]
+    set lines [split [string range [dict get $table text] [expr {$row * $length}] \
+        [expr {($row + $n) * $length - 2}]] \n]
     set start [expr {[dict get $table first] + $row - 1}]
     if {[llength $lines] != $n} {
         bad_line $path $start $lines $key $sign
@@ -312,6 +394,27 @@ proc ::lustersizer::table_file::bad_line {path start lines key sign {temp ""}} {
     fail $path "the curve [string map {\t " "} $key] is garbled"
 }
 
+# A small table whose rows are read as lines (the noise and Pelgrom tables): its header
+# checked, then its row count and crc32. Returns {fields index-of-the-column-line rows}.
+proc ::lustersizer::table_file::checked_rows {path kind section columns} {
+    set text [slurp $path]
+    set at [string first "\n[join $columns \t]\n" $text]
+    set head [split [string range $text 0 [expr {$at < 0 ? 4095 : $at - 1}]] \n]
+    lassign [header $path $head $kind] fields first
+    check_models $path $fields $section
+    if {$at < 0 || $first != [llength $head]} {
+        fail $path "line [expr {$first + 1}] is not the column line"
+    }
+    set rows [string range $text [expr {$at + [string length [join $columns \t]] + 2}] end]
+    set lines [split [string range $rows 0 end-1] \n]
+    if {$rows ne "" && [string index $rows end] ne "\n"} {
+        fail $path "its last line has no end (a truncated table)"
+    }
+    row_count $path $fields [llength $lines]
+    check_crc $path $fields $rows
+    return [list $fields $first $lines]
+}
+
 # The noise table: {device,temp,l -> {gmid gamma ...} in rising gm/ID}, and its temps and
 # lengths a device.
 proc ::lustersizer::table_file::open_noise {path} {
@@ -319,19 +422,11 @@ proc ::lustersizer::table_file::open_noise {path} {
     if {[info exists noises($path)]} {
         return $path
     }
-    set lines [split [slurp $path] \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    lassign [header $path $lines "noise table"] fields first
-    check_models $path $fields tt
     set columns {device temp l gmid vgs id gm sid sid_flicker gamma flicker_pct}
-    if {[lindex $lines $first] ne [join $columns \t]} {
-        fail $path "line [expr {$first + 1}] is not the column line"
-    }
+    lassign [checked_rows $path "noise table" tt $columns] fields first lines
     set groups [dict create]
     set at $first
-    foreach line [lrange $lines [expr {$first + 1}] end] {
+    foreach line $lines {
         incr at
         set fields [split $line \t]
         if {[llength $fields] != [llength $columns]} {
@@ -372,12 +467,48 @@ proc ::lustersizer::table_file::noise {path} {
     return $noises($path)
 }
 
-# Forgets every table read, so the next call reads the file again.
-proc ::lustersizer::table_file::forget {} {
+# The Pelgrom table's rows, each a dict by column.
+proc ::lustersizer::table_file::open_mismatch {path} {
+    set columns {device w l area pairs mean_dvth sigma_dvth a_vt mean_dbeta sigma_dbeta a_beta}
+    lassign [checked_rows $path "Pelgrom table" tt_mm $columns] fields at lines
+    set out {}
+    foreach line $lines {
+        incr at
+        set values [split $line \t]
+        if {[llength $values] != [llength $columns]} {
+            fail $path "line [expr {$at + 1}] holds [llength $values] fields, not [llength $columns]"
+        }
+        if {[catch {::lustersizer::grid::polarity [lindex $values 0]}]} {
+            fail $path "line [expr {$at + 1}]: unknown device \"[lindex $values 0]\""
+        }
+        foreach value [lrange $values 1 end] {
+            if {![string is double -strict $value]} {
+                fail $path "line [expr {$at + 1}]: \"$value\" is not a number"
+            }
+        }
+        lappend out [dict create {*}[concat {*}[lmap column $columns value $values {list $column $value}]]]
+    }
+    if {![llength $out]} {
+        fail $path "the table holds no rows"
+    }
+    return $out
+}
+
+# Forgets the tables read (or the one at path), so the next call reads the file again.
+proc ::lustersizer::table_file::forget {{path ""}} {
     variable tables
     variable curves
     variable noises
-    array unset tables
-    array unset curves
-    array unset noises
+    if {$path eq ""} {
+        array unset tables
+        array unset curves
+        array unset noises
+        return
+    }
+    unset -nocomplain tables($path) noises($path)
+    foreach name [array names curves] {
+        if {[string first $path, $name] == 0} {
+            unset curves($name)
+        }
+    }
 }

@@ -1,8 +1,3 @@
-# tables.tcl -- builds the gm/ID tables: one ngspice process a corner (or a length, for
-# the benchmark), each loading its models once; jobs run side by side, each in its own run
-# folder, one ngspice thread each. Every output goes to the work folder first and moves to
-# the output folder only when every job has passed its checks.
-
 namespace eval ::lustersizer::tables {
     variable ngspice ngspice
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -111,6 +106,24 @@ proc ::lustersizer::tables::start {job grid work} {
     return $pipe
 }
 
+# The output folder, or the folder it is to be made in, must be a folder that can be
+# written; the error code is LUSTERSIZER.
+proc ::lustersizer::tables::check_out {out} {
+    set path $out
+    while {![file exists $path] && [file dirname $path] ne $path} {
+        set path [file dirname $path]
+    }
+    set where [expr {$path eq $out ? "the output folder" : "the output folder would be made in $path, which"}]
+    if {![file isdirectory $path]} {
+        return -code error -errorcode LUSTERSIZER "$out: $where is a file"
+    }
+    # a folder made and removed, since file writable holds for root on a read-only file system
+    set probe [file join $path .tables-probe-[pid]]
+    if {[catch {file mkdir $probe; file delete $probe}]} {
+        return -code error -errorcode LUSTERSIZER "$out: $where cannot be written"
+    }
+}
+
 # The whole build. options: corners, jobs, out, work (a folder of its own for the run
 # folders), grid (a name), split (one process a length), command (for the header).
 # Returns {seconds loads outputs}; throws on any failure, leaving out as it was.
@@ -124,16 +137,20 @@ proc ::lustersizer::tables::build {options} {
     set header [dict create commit [commit $::lustersizer::tables::root] grid $gridname \
         command [expr {[dict exists $options command] ? [dict get $options command] : "the Tcl call ::lustersizer::tables::build"}]]
 
+    check_out $out
     file delete -force $work
     file mkdir $work
     set queue [jobs $grid $corners $split]
+    # A stopped run leaves its run folder behind, so the folder is named before any job starts.
+    puts "tables: [llength $queue] jobs, [dict get $options jobs] at a time, in the run folder $work"
+    flush stdout
     set start [clock milliseconds]
     set pending [dict create]
     foreach job $queue {
         dict incr pending [dict get $job corner]
     }
     set state [dict create running {} failed {} blocks {} outputs {} loads 0 \
-        pending $pending times [dict create]]
+        pending $pending done 0 total [llength $queue]]
     set ::lustersizer::tables::state $state
     set ::lustersizer::tables::queue $queue
     set ::lustersizer::tables::context [dict create grid $grid work $work header $header \
@@ -182,7 +199,6 @@ proc ::lustersizer::tables::launch {} {
             continue
         }
         dict incr state loads
-        dict set state times [dict get $job name] [clock milliseconds]
         dict lappend state running [dict get $job name]
         fileevent $pipe readable [list ::lustersizer::tables::drain $pipe $job]
         set ::lustersizer::tables::logs($pipe) {}
@@ -228,12 +244,12 @@ proc ::lustersizer::tables::collect {job status message log} {
     }
     set grid [dict get $context grid]
     set header [dict get $context header]
-    set seconds [expr {([clock milliseconds] - [dict get $state times [dict get $job name]]) / 1000.0}]
     if {[dict get $job kind] eq "mismatch"} {
         set text [::lustersizer::tables_parse::mismatch $log [dict get $job instances] $header]
         write_file [file join $work mismatch.tsv] $text
+        ::lustersizer::table_file::open_mismatch [file join $work mismatch.tsv]
         dict lappend state outputs mismatch.tsv
-        progress "mismatch (tt_mm) done: [dict get $::lustersizer::grid::mismatch pairs] pairs a device and length, [format %.1f $seconds] s"
+        progress "mismatch (tt_mm), [dict get $::lustersizer::grid::mismatch pairs] pairs a device and length"
         file delete -force $dir
         return
     }
@@ -246,6 +262,8 @@ proc ::lustersizer::tables::collect {job status message log} {
     if {[dict get $job noise]} {
         set text [::lustersizer::tables_parse::noise $log [dict get $job instances] $grid $header]
         write_file [file join $work noise.tsv] $text
+        ::lustersizer::table_file::open_noise [file join $work noise.tsv]
+        ::lustersizer::table_file::forget [file join $work noise.tsv]
         dict lappend state outputs noise.tsv
     }
     foreach file [glob -nocomplain -directory $dir sweep_*.txt] {
@@ -253,21 +271,29 @@ proc ::lustersizer::tables::collect {job status message log} {
     }
     dict set state pending $corner [expr {[dict get $state pending $corner] - 1}]
     if {[dict get $state pending $corner]} {
-        progress "$corner: [dict get $job name] done, [format %.1f $seconds] s"
+        progress "[dict get $job name] of $corner"
         return
     }
     lassign [::lustersizer::tables_parse::table $corner $blocks $grid $header] text beyond
     dict unset state blocks $corner
     write_file [file join $work $corner.tsv] $text
+    unset text
+    # read back as a lookup reads it
+    ::lustersizer::table_file::open_table [file join $work $corner.tsv] $corner
+    ::lustersizer::table_file::forget [file join $work $corner.tsv]
     dict lappend state outputs $corner.tsv
     set counts [lmap {device n} $beyond {list $device $n}]
-    progress "$corner done: [::lustersizer::grid::rows $grid] points, [format %.1f $seconds] s; beyond the weak-inversion bound: [join $counts {, }]"
+    progress "$corner, [::lustersizer::grid::rows $grid] points; beyond the weak-inversion bound: [join $counts {, }]"
     file delete -force $dir
 }
 
+# One line a finished job, timed from the start of the build. The jobs' own times are not
+# given, because the end of a job is seen only after the parse of a corner then under way.
 proc ::lustersizer::tables::progress {line} {
     variable context
+    variable state
+    dict incr state done
     set elapsed [expr {([clock milliseconds] - [dict get $context start]) / 1000.0}]
-    puts [format "tables: %s (%.1f s)" $line $elapsed]
+    puts [format "tables: job %d of %d done at %.1f s: %s" [dict get $state done] [dict get $state total] $elapsed $line]
     flush stdout
 }

@@ -1,7 +1,3 @@
-# tables_parse.tcl -- what ngspice wrote for the table builder, checked and turned into
-# table text: the sweep files into curves, the noise lines, the Pelgrom pairs. A missing
-# file, a short sweep or a missing noise point fails the whole build.
-
 namespace eval ::lustersizer::tables_parse {
     variable boltzmann 1.380649e-23
 }
@@ -112,7 +108,7 @@ proc ::lustersizer::tables_parse::table {corner blocks grid header} {
         dict incr beyond [lindex $curve 0] [regexp -all {\t1(?:\n|$)} $block]
         lappend out $block
     }
-    return [list "[join $out \n]\n" $beyond]
+    return [list [::lustersizer::table_file::seal "[join $out \n]\n" [::lustersizer::grid::rows $grid]] $beyond]
 }
 
 # The noise table from the noise lines of the typical corner's log.
@@ -183,7 +179,7 @@ proc ::lustersizer::tables_parse::noise {log instances grid header} {
         lappend out [format "%s\t%s\t%s\t%.8g\t%.5g\t%.6g\t%.6g\t%.6g\t%.6g\t%.5g\t%.3g" \
             $device $temp $l $gmid $vgs $id $gm $sid $sidf $gamma $pct]
     }
-    return "[join $out \n]\n"
+    return [::lustersizer::table_file::seal "[join $out \n]\n"]
 }
 
 proc ::lustersizer::tables_parse::noise_order {order a b} {
@@ -260,7 +256,7 @@ proc ::lustersizer::tables_parse::mismatch {log devices header} {
                 $mv $sv [expr {$sv * sqrt($area)}] $mb $sb [expr {$sb * sqrt($area)}]]
         }
     }
-    return "[join $out \n]\n"
+    return [::lustersizer::table_file::seal "[join $out \n]\n"]
 }
 
 # mean and sample standard deviation

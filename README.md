@@ -190,9 +190,16 @@ elements. Rf and Cf are the deck parameters `rf` and `cf` of the benches that ho
 loop, cm, noise, startup, ramp, burst and overload), so a run can set them with `--at`. Every
 waveform and every range check follows the supply `{vdd}`.
 
+The nets of the extracted cell are known only when signoff hands over its netlist, so bench
+release is a template that signoff runs through a command, `tclsh bin/lustersizer release
+build/views/benches/release.sp`. The command adds a `.ic` line at `{rel}` for every net of the
+netlist (234 on the extracted cell), runs ngspice in the run's folder (`run.sp`, `run.log`),
+and fails on an ngspice error, an error line or a missing figure. The `.ic` lines hold through
+the transient's initial operating point (no `uic`) and let go at t = 0.
+
 | bench | prints | rows and goals |
 |---|---|---|
-| op | The supply current with EN high and low and the output common mode `vocm_v`. For the one-DC-state check, operating points are also started with the outputs and the stage-1 outputs at the rails. The supply current of each is printed, and `dc_spread_pct` gives their spread in % of `idd_ma`. | idd, ipd, goal dc_spread_pct at most 1 |
+| op | The supply current with EN high and low and the output common mode `vocm_v`. | idd, ipd |
 | ac_ol | The open-loop differential gain and the unity-gain frequency. | gain_ol |
 | loop | The phase margin and crossover of the differential loop and of the whole common-mode loop, by Middlebrook's double injection at both OTA outputs. With no crossover, two crossovers, or positive feedback at 1 kHz, it prints 0 and an echo line. | pm_dm, pm_cm |
 | cm | The signed common-mode gain of stage 1 `a1cm_vv`, the loop gains through Rf and through the CMFB at 10 Hz, and their ratio `cmfb_over_rf`, all in the TIA's network with every loop closed. Two AC runs (a common-mode current into the inputs, and a voltage in series with the sense ports) give the coefficients of stage 1 and of the OTA in the input and the sensed common mode. | stage1_cm_gain (stretch), stage1_cm_gain_supply (the same at 1.71 and 1.89 V, goal at least 0) |
@@ -200,6 +207,7 @@ waveform and every range check follows the supply `{vdd}`.
 | overload | One copy in the TIA is driven with 140 uA differential (2.8 times full scale) for 2 us, by a floating 1.4 V step through 5 kOhm into each input, then with zero for 4 us. It prints `sign_ok` (1 when the differential output is positive from 0.2 us after the step to its end), `vod_v` and `iin_ua` at the end of the step, and `recover_us`. The release is timed as bench startup times its EN edge, and gives the window's length (4 us) when the band does not hold at its end. | goals overload_sign at least 1, overload_recovery at most 2 us |
 | startup | Five copies of the cell in the TIA, in one transient. `startup_us` is timed from an EN edge, and `out_lo_us`, `out_hi_us`, `o1_lo_us` and `o1_hi_us` after the outputs or the stage-1 outputs are released from 0 V or from the supply (`.ic` without `uic`). Each released node's voltage 10 ps after t = 0 is printed too. Each time is the last time the output common mode lies outside 1 % of its value at the deck's own operating point, or the differential output outside 1 mV. It is the window's length (4 us) when the band does not hold at its end. | startup, goals out_lo_us, out_hi_us, o1_lo_us and o1_hi_us at most 2 us |
 | ramp | One copy in the TIA with its supply and EN ramped from 0 V over 1 us. `ramp_us` is timed as in bench startup, from the end of the ramp. | goal ramp_us at most 2 us |
+| release | The one-DC-state check. One copy in the TIA, EN high, has every net of the cell released from 0 V (`lo_*`) and from the supply (`hi_*`) in a 5 us transient. The output common mode and the differential output at the end, and the supply current averaged over the last microsecond, are compared with the enabled operating point of the same deck: `cm_pct`, `dm_mv` and `idd_pct` are the worse release's differences. | goals dc_states_cm at most 1 %, dc_states_dm at most 1 mV, dc_states_idd at most 1 % |
 | burst | 20 EN cycles of 5 us off and 5 us on, each on-window timed as bench startup times its EN edge. It prints the worst cycle's `startup_us`, that cycle's number `worst_cycle`, and the first cycle's figure. | burst_startup |
 
 ## Transient limits and the solver
@@ -215,15 +223,16 @@ a watched node went more than 0.5 V outside the rails.
 | startup, ramp | 4,000 (about 8 times what a working block needs) | 50 ns |
 | burst | 12,000 (about 2.5 times what a working block needs) | 200 ns |
 | overload | 4,000 | 20 ns |
+| release | 4,000 a release (315 to 356 points at the seven locked corners) | 20 ns |
 
 Every bench solves its operating points with gmin at 1e-10 S (the ngspice default is 1e-12 S)
 and 300 iterations a gmin or source step (default 50). With the defaults, some operating points
 of the extracted cell at ff and sf -40 C found no solution by gmin stepping, and ngspice's
 transient fallback then ran on or ended off the operating point. A few operating points are
-still reached only through that fallback, which signoff notes. In benches op and overload the
-fallback runs 10 ms in steps of at most 1 us (ngspice's `optran`). Its default of 10 us left a
-start from the rails at ss -40 C 4.4 % off in supply current, a state still moving, which the
-one-DC-state check read as a second state. Bench op measures ipd at the default gmin. The code
+still reached only through that fallback, which signoff notes. In benches op, overload and
+release the fallback runs 10 ms in steps of at most 1 us (ngspice's `optran`). Its default of
+10 us left an operating point started from the rails at ss -40 C 4.4 % off in supply current, a
+state still moving. Bench op measures ipd at the default gmin. The code
 is in `lib/lustersizer/emit_benches.tcl` (procedures solver and settled_fallback).
 
 ## Crossings
@@ -231,20 +240,22 @@ is in `lib/lustersizer/emit_benches.tcl` (procedures solver and settled_fallback
 `make crossings` runs the block off the locked corners, outside CI. It runs `signoff sim` on
 `signoff/crossings.toml` and never `signoff run`, which would run every bench, mismatch row and
 fault at every corner. Each run writes to a folder of its own under `build/crossings/`, where
-signoff leaves its `spec/table.md` and `spec/values.csv`. The target prints signoff's row lines
-and the time of each run. It fails when `signoff sim` fails, or when a row of a bench of the run
-has no figure at one of the run's cases (`lib/lustersizer/crossings.tcl`).
+signoff leaves its `spec/table.md` and `spec/values.csv`. Before each run the target prints its
+case count (corners times `--at` settings), then signoff's row lines, and at the end of the run
+its time. It fails when `signoff sim` fails, or when a row of a bench of the run has no figure at
+one of the run's cases (`lib/lustersizer/crossings.tcl`).
 
 | run | benches | corners | supply and network |
 |---|---|---|---|
-| supply | op, cm, loop, overload | all 19 | 1.71, 1.8 and 1.89 V |
+| supply | op, cm, loop, overload, release | all 19 | 1.71, 1.8 and 1.89 V |
 | crossing | ac_ol, noise, startup, ramp | the 12 crossing corners | 1.8 V |
 | low_supply | startup, ramp | the 7 locked corners | 1.71 V |
 | rf_cf_scaled | loop, noise, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 1.17 pF (the pole of 4 kOhm and 2.2 pF kept) |
-| rf_cf_kept | op, loop, noise, startup, ramp | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 2.2 pF (op holds no Cf) |
+| rf_cf_kept | op, loop, noise, startup, ramp, release | tt_27, ss_m40, ff_125 | Rf 7.5 kOhm, Cf 2.2 pF (op holds no Cf) |
 
-`tclsh bin/lustersizer crossings RUN ...` runs some of them. `studies/crossings/` keeps the
-table and the figures of the last run.
+`tclsh bin/lustersizer crossings RUN ...` runs some of them. Run directly, it needs the layout
+and the views that `make gds` builds, and it exits with 2 before any run when one is missing or
+empty. `studies/crossings/` keeps the table and the figures of the last run.
 
 ## The gm/ID tables
 
@@ -256,6 +267,18 @@ one more process on section tt_mm runs the Pelgrom pairs, so five corners cost s
 The jobs run side by side (`--jobs`, by default the core count), each in a run folder of its own
 with one ngspice thread. The tables move into `build/tables/` only when every job has passed its
 checks, so a failed build leaves that folder as it was.
+
+The output folder (`--out`) is checked before any job starts, and a file in its place is refused
+with one line (exit 2). The first line on the console names the run folder,
+`build/runs/tables-PID`, and one line follows each finished job with the count of jobs done and
+the seconds since the start. A run stopped by TERM or INT leaves that run folder behind, and
+`make clean` removes it. Its ngspice processes end at their next line of output, because the
+tclsh that read them is gone.
+
+Each table's header holds the count of its rows and the CRC-32 of their bytes (`row_count`,
+`row_crc32`). Every reader checks both, and the build reads each table back before it moves, so
+a table changed, cut or lengthened after it was written is refused with one line naming the
+file (exit 2 through the lookup).
 
 | file | holds |
 |---|---|
@@ -272,29 +295,52 @@ checks, so a failed build leaves that folder as it was.
 | VGS (V) | 0 to 1.8 in 10 mV steps |
 
 A row whose gm/ID exceeds q/kT is marked `beyond`, counted for each device on the console, and
-never used. `tclsh bin/lustersizer lookup DEVICE CORNER TEMP L VDS VSB GMID` prints a device's
-ID/W, VGS, gm/gds, fT, Cgg/W and gamma (gamma from the typical corner). It interpolates linearly
-in temperature, L, VDS and VSB, and along the falling side of each curve in gm/ID. Voltages are
-given as magnitudes. A request outside the tables, or a table that is missing, empty, truncated,
-garbled, swapped or built from another model file or corner, stops it with one line naming the
-file (exit 2). The rows have a fixed width, so a corner of 638,568 rows (98 MB) loads without
-splitting its lines, and each curve is checked when a lookup first reads it.
+never used. `tclsh bin/lustersizer lookup DEVICE CORNER TEMP L VDS VSB GMID` prints its request
+and then a device's ID/W, VGS, gm/W, gds/W, gm/gds, fT, Cgg/W and gamma (gamma from the typical
+corner), one `name = value` line each, with the unit at the end of the name (`id_w_a_um`,
+`vgs_v`, `ft_hz`). Voltages are given as magnitudes. A request outside the tables, or a table
+that is missing, empty, truncated, garbled, swapped or built from another model file or corner,
+stops it with one line naming the file (exit 2). The rows have a fixed width, so a corner of
+638,568 rows (98 MB) loads without splitting its lines, and each curve is checked when a lookup
+first reads it.
+
+The lookup takes a temperature and a length only at the table's own values, within a slack of
+1e-9 times the axis' largest value. It interpolates linearly in VDS and VSB, where it stays within
+3 % of direct ngspice, and along the falling side of each curve in gm/ID. A temperature or length
+between the table's values stops it with one line naming them (exit 2), because a linear step
+between them missed ngspice by 64 % in ID/W (nfet_01v8_lvt at 85 C and gm/ID 22 S/A). The sizer
+asks only at the grid's lengths and at -40, 27 and 125 C, where the figures agree with direct
+operating points within 1.5 % (`tests/lookup_direct.test`). Note that the kit's pfet_01v8_lvt
+changes bins at L 0.5 um, and at -40 C its ID/W steps there by +3.4 % at ss and -2.9 % at ff
+(-0.1 % at tt). The tables run with the kit's `ngbehavior=hsa`, which takes the bin above, so an
+operating point run without it differs from the table by that step.
 
 `make bench-tables` builds the five corners, then the typical corner with one ngspice process a
 length, and times the load of a corner and 1,000 lookups drawn with a fixed seed. The figures
-below were taken on this machine at commit d01bb8b, held to two cores while other jobs ran on
-four more (`taskset -c 4,5 make bench-tables`). The machine is noisy. A run under the same load
-at commit 72440d8, before the rows were read at fixed columns, gave 1.23 s for load and lookups.
+below were taken on this machine with `taskset -c 4-7 make bench-tables` (four jobs at a time)
+while other jobs ran on the same cores, so they are noisy. The two runs were made one after the
+other, on commit d3f2a78 and on it again with the row count and CRC-32 of each table added. The
+lookups are the same code in both, so the difference in their times is the load of the machine.
+The last set of lookups drew any temperature and length in range at d3f2a78, and draws the
+table's own temperatures and lengths since.
 
-| figure | value |
-|---|---|
-| five corners and the Pelgrom run, 6 model loads | 94.8 s |
-| tt with one process a length, 7 model loads | 32.8 s |
-| ratio of the two | 0.346 |
-| load of tt.tsv and noise.tsv | 0.17 s |
-| 1,000 lookups at one temperature on the table's lengths (the sizer's requests at one corner) | 0.60 s |
-| load and those lookups | 0.77 s |
-| 1,000 lookups at any temperature and length in range | 1.96 s |
+| figure | d3f2a78 | with the CRC-32 |
+|---|---|---|
+| five corners and the Pelgrom run, 6 model loads | 103.3 s | 101.4 s |
+| tt with one process a length, 7 model loads | 29.2 s | 28.3 s |
+| ratio of the two | 0.283 | 0.280 |
+| load of tt.tsv and noise.tsv | 0.172 s | 0.248 s |
+| 1,000 lookups at 27 C on the table's lengths (the sizer's requests at one corner) | 0.679 s | 1.033 s |
+| load and those lookups | 0.851 s | 1.280 s |
+| 1,000 lookups at every temperature (see above) | 2.153 s | 1.393 s |
+| of those, requests outside the tables | 10 | 11 |
+
+The load alone was timed again on the tables of these two runs, 15 loads of each, taken in turns
+of five: the median was 0.159 s without the CRC-32 and 0.199 s with it. The requests outside
+the tables are refused as they must be, and are no faults. Each asks at 125 C (or, at d3f2a78,
+between 27 and 125 C) for a gm/ID of 17.7 to 20 S/A, above the top of a pfet_01v8_lvt,
+pfet_01v8 or nfet_01v8 curve or of its noise rows. The benchmark prints their count as
+`lookups_1000_grid_outside_tables`, and any other error of a lookup stops it.
 
 CI does not build the full tables. The tests read the small tables in `tests/cases/tables/`,
 made by `tclsh bin/lustersizer tables --grid small --corners tt --out tests/cases/tables`, and

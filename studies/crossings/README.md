@@ -28,22 +28,22 @@ The least figures over the whole set, the ones the sizing records as ratios
 ## Results
 
 Every case of the five runs has its figures (82 cases in all). Every binding row holds at
-every case, and so do the overload rows (57 cases of run supply) and noise_tia (run
-crossing and both Rf 7.5 kOhm runs). Four cases miss a project goal and stand in
-`signoff/pending` under `lustersizer:crossing:`.
+every case, and so do the overload rows (57 cases of run supply), the one-DC-state goals of
+bench release (57 cases of run supply, 3 of run rf_cf_kept) and noise_tia (run crossing and
+both Rf 7.5 kOhm runs). One case misses a project goal and stands in `signoff/pending` under
+`lustersizer:crossing:`.
 
 | case | row | figure | bar |
 |---|---|---|---|
 | sf_m40 at 1.71 V | startup_o1_lo | 2.138 us | at most 2 us (goal) |
-| ff_125_phi at 1.8 V | dc_states | 100 % | at most 1 % (goal) |
-| fs_125_phi at 1.71 V | dc_states | 100 % | at most 1 % (goal) |
-| tt_125 at 1.71 V | dc_states | 100 % | at most 1 % (goal) |
 
-At the three dc_states cases the op bench's starts from the rails converge to a solution
-with nodes more than 0.1 V outside the rails (the poly resistors' voltage coefficient),
-which the bench counts as 0 mA; the enabled operating point itself, idd and ipd are
-measured there. The cases moved with the solver's itl2 (now 300): before, fs_125 at 1.89 V
-and sf_125_phi at 1.8 V missed. The least or greatest figure of each row, with its case:
+Until bench release, the one-DC-state check started bench op from the rails, and at
+ff_125_phi (1.8 V), fs_125_phi (1.71 V) and tt_125 (1.71 V) those starts converged to
+solutions with nodes more than 0.1 V outside the rails (the poly resistors' voltage
+coefficient), counted 0 mA, so dc_states read 100 %. Every net released from each rail in a
+transient ends in the enabled state at all 57 cases of run supply and the 3 of run
+rf_cf_kept: output common mode within 0.00087 %, differential output within 0.00026 mV,
+supply current within 0.00015 %. The least or greatest figure of each row, with its case:
 
 | row | least or greatest | case |
 |---|---|---|
@@ -58,18 +58,18 @@ and sf_125_phi at 1.8 V missed. The least or greatest figure of each row, with i
 
 ## The run
 
-`make crossings` in the working tree on 6 of the machine's 8 cores (`taskset -c 0-5`, jobs
-6; other runs used the remaining two), on the circuit and benches of commit 276c0bd
-(run supply once more after the overload bench's last change; the other four runs' benches
-did not change). The whole target took 1452 s, 116.7 CPU-minutes (`time`, user).
+`make crossings` in the working tree on 6 of the machine's 8 cores (`taskset -c 2-7`, jobs
+6), on the circuit of commit d3f2a78 and the benches of the one-DC-state repair (bench op
+without its starts from the rails, bench release). The five runs took 1386 s, 114.7
+CPU-minutes (`time`, user); run rf_cf_kept ran once more after bench release joined it.
 
 | run | cases | time |
 |---|---|---|
-| supply | 57 | 661 s (the run again) |
-| crossing | 12 | 323 s |
-| low_supply | 7 | 183 s |
-| rf_cf_scaled | 3 | 60 s |
-| rf_cf_kept | 3 | 64 s |
+| supply | 57 | 706 s |
+| crossing | 12 | 329 s |
+| low_supply | 7 | 217 s |
+| rf_cf_scaled | 3 | 65 s |
+| rf_cf_kept | 3 | 66 s (the run again; 69 s the first time) |
 
 ## Tables
 

@@ -2,16 +2,18 @@
 
 ## supply
 
-The cheap benches and the overload at every corner and supply. Benches op, cm, loop, overload, 57 cases.
+The cheap benches, the overload and the release at every corner and supply. Benches op, cm, loop, overload, release, 57 cases.
 
 | row | least | at | greatest | at |
 |---|---|---|---|---|
 | pm_dm | 75.04 | ss_m40 vdd=1.71 | 83.3 | sf_125_phi vdd=1.89 |
 | pm_cm | 66.4 | ss_m40_plo vdd=1.71 | 76.29 | ff_125_phi vdd=1.89 |
-| idd | 0.3512 | sf_m40_phi vdd=1.71 | 0.9701 | fs_125_plo vdd=1.89 |
+| idd | 0.3504 | sf_m40_phi vdd=1.71 | 0.9701 | fs_125_plo vdd=1.89 |
 | ipd | 58.93 | ss_m40 vdd=1.71 | 93.42 | sf_125_plo vdd=1.89 |
 | stage1_cm_gain | 6.394 | sf_m40_plo vdd=1.71 | 64.56 | fs_125 vdd=1.89 |
-| dc_states | 1.803e-09 | tt_125 vdd=1.8 | 100 | fs_125_phi vdd=1.71 |
+| dc_states_cm | 5.547e-05 | fs_m40_plo vdd=1.71 | 0.0008747 | fs_m40_phi vdd=1.89 |
+| dc_states_dm | 1.011e-05 | fs_m40_phi vdd=1.8 | 0.0002554 | fs_m40_plo vdd=1.8 |
+| dc_states_idd | 6.547e-06 | sf_m40_plo vdd=1.89 | 0.0001541 | ss_m40 vdd=1.71 |
 | stage1_cm_gain_supply | 6.394 | sf_m40_plo vdd=1.71 | 64.56 | fs_125 vdd=1.89 |
 | overload_sign | 1 | tt_27 vdd=1.71 | 1 | tt_27 vdd=1.71 |
 | overload_recovery | 0.03661 | fs_m40_plo vdd=1.71 | 0.2299 | ss_m40 vdd=1.8 |
@@ -65,7 +67,7 @@ Rf 7.5 kOhm, Cf 1.17 pF (the 4 kOhm // 2.2 pF pole kept). Benches loop, noise, s
 
 ## rf_cf_kept
 
-Rf 7.5 kOhm, Cf 2.2 pF. Benches op, loop, noise, startup, ramp, 3 cases.
+Rf 7.5 kOhm, Cf 2.2 pF. Benches op, loop, noise, startup, ramp, release, 3 cases.
 
 | row | least | at | greatest | at |
 |---|---|---|---|---|
@@ -80,6 +82,8 @@ Rf 7.5 kOhm, Cf 2.2 pF. Benches op, loop, noise, startup, ramp, 3 cases.
 | startup_out_hi | 0.1461 | ff_125 rf=7.5k | 0.2053 | ss_m40 rf=7.5k |
 | startup_o1_lo | 0.2919 | ff_125 rf=7.5k | 0.7255 | ss_m40 rf=7.5k |
 | startup_o1_hi | 0.4466 | ff_125 rf=7.5k | 0.7336 | ss_m40 rf=7.5k |
-| dc_states | 6.445e-09 | ff_125 rf=7.5k | 2.85e-07 | tt_27 rf=7.5k |
+| dc_states_cm | 9.115e-05 | ff_125 rf=7.5k | 0.0006666 | ss_m40 rf=7.5k |
+| dc_states_dm | 3.162e-05 | tt_27 rf=7.5k | 0.0001082 | ff_125 rf=7.5k |
+| dc_states_idd | 2.302e-05 | ff_125 rf=7.5k | 0.0001325 | ss_m40 rf=7.5k |
 | noise_tia | 4.667 | ss_m40 rf=7.5k | 5.518 | ff_125 rf=7.5k |
 
