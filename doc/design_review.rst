@@ -753,8 +753,10 @@ current step and lstia_fb, and stand in signoff/pending until those are built.
      - high
      - A second entry cz_halved_cm with the same patch fails pm_cm. The retargeting of the
        patches waits for the sizer, which retires the hand sizing.
-     - The [[fault]] entries of signoff/lstia.toml; tests/faults.test checks that each patch is a
-       deliberate test bug, applies to a clean copy and changes the netlist.
+     - The [[fault]] entries of signoff/lstia.toml. In `.ci/run` at 69b67bc cz_halved_cm put pm_cm
+       at 45.53 deg (ff_m40), under 55 at 6 of 7 corners, and cz_halved pm_dm at 52.07 deg
+       (ff_125). tests/faults.test checks that each patch is a deliberate test bug, applies to a
+       clean copy and changes the netlist.
    * - 50
      - ``make tables`` printed nothing for 32 s and left a 206 MB run folder when stopped;
        ``--out`` on a file was refused after the build; a crossings run printed nothing for

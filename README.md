@@ -7,10 +7,11 @@ turns a sizing of the block into its views. It writes the SPICE netlists, the ng
 testbenches and the Magic layout scripts, and hands the drawn block to the sign-off command
 `signoff`.
 
-What exists today is `lstia_ota`, emitted from the sizing file `specs/lstia_ota.sizing`, and
-the gm/ID tables that the sizer is to read. The sizing is the first cut, mended for the common
-mode, for start-up after extraction, for the crossings and supply tolerance, and for overload.
-The feedback cell `lstia_fb`, the top cell `lstia`, the spec file and the sizer come later.
+What exists today is `lstia_ota`, emitted from the sizing file `specs/lstia_ota.sizing`, the
+gm/ID tables that the sizer is to read, the sizer's input `specs/lstia.spec` with its reader,
+and the sizer's loop step. The sizing is the first cut, mended for the common mode, for
+start-up after extraction, for the crossings and supply tolerance, and for overload. The
+feedback cell `lstia_fb`, the top cell `lstia` and the rest of the sizer come later.
 Everything not built yet stands in `signoff/pending`.
 
 ## Set-up
@@ -38,10 +39,10 @@ netgen and signoff before it runs a step, and stops with one line naming what is
 
 | command | what it does | time on 2 cores |
 |---|---|---|
-| `make` | emits the views, draws the layout with Magic, then runs `signoff run signoff/lstia.toml` | about 28 min |
-| `make test` | draws the layout, then runs the tests | about 4 min |
+| `make` | emits the views, draws the layout with Magic, then runs `signoff run signoff/lstia.toml` | about 31 min |
+| `make test` | draws the layout, then runs the tests | about 5 min |
 
-The times were taken by `.ci/run` on a clean clone of commit 5683d87 held to two cores (section
+The times were taken by `.ci/run` on a clean clone of commit 69b67bc held to two cores (section
 Cores and times). `make` prints nothing for most of its run, so start it in the background:
 
     make > make.log 2>&1 &
@@ -163,6 +164,40 @@ committed views are those of the default sizing. `signoff run` on another sizing
 fails rebuilt, although its benches and rows still run and print their figures. `signoff sim`
 runs benches without that check. `make update-views` copies the built views over the committed
 ones. It is a developer's step, and CI never runs it.
+
+## The spec file
+
+`specs/lstia.spec` is the sizer's input, a Tcl dict read as the sizing file is read (never
+sourced, every number decimal). Each key ends in its unit and takes a bare number, so a unit
+written on the number (`4k`, `1pF`) or a key in another unit (`rf_ohm`) stops the reader. The
+output common mode is not an input, since the sizer derives it from the stage-1 stacks. The
+rows and corners come from `signoff/lstia.limits.toml` (lib/lustersizer/limits.tcl, procedure
+tables), never from the spec. `tclsh bin/lustersizer spec specs/lstia.spec` prints what the
+sizer reads, and bad input stops it with one line `FILE:LINE: KEY: message` (exit 2).
+
+| key | range |
+|---|---|
+| `rf_kohm` | 4 to 7.5 |
+| `cf_pf` or `pole_mhz`, exactly one | above 0 |
+| `cs_pf`, `cl_pf`, each side | 0 or more |
+| `margins`: `noise_pct`, `idd_pct` | 0 to under 100, below the row's max |
+| `margins`: `pm_deg` | 0 or more above pm_dm's and pm_cm's min, the sum under 180 |
+| `margins`: `headroom_mv` | 0 or more on each stage-1 stack, under vdd |
+| `pairs`: `gmid` of nfet_01v8_lvt and pfet_01v8_lvt, one value or `{from to}` | above 0, at most q/kT at 125 C (29.15 S/A) |
+| `pairs`: `l` | one of the tables' lengths of the device |
+
+The reader also stops with one line when the limits file lacks a row the sizer needs (gain_ol,
+pm_dm, pm_cm, idd, noise), when such a row lacks its limit or has another unit, or when a corner
+lies at a process or temperature the tables do not hold.
+
+The sizer's loop step (lib/lustersizer/size_loop.tcl, not yet called by a command) predicts
+the loop gain-poles product LP2 from a two-pole model of the half circuit: node 1 is a stage-1
+output, node 2 an output, CZ and cgd2 bridge them, and stage 1 is driven through the feedback
+factor Cf / (Cf + Cs + ciss1). LP2 = gm1 gm2 beta / (C1 C2 + Cb (C1 + C2)), and sqrt(LP2) / 2 pi
+is the achievable bandwidth. cgd2 goes in the bridge, never as cgd2 (1 + A2) on node 1, because
+the model applies the Miller effect itself. Without a bridge the model gives the loaded form
+gm1 gm2 / (ciss2 (Cs + ciss1 + CL (Cf + Cs + ciss1) / Cf)), which at CL = 0 is the formula of
+Structured Electronic Design (recap), step 5, 1.5 GHz for its example.
 
 ## Tests
 
@@ -352,19 +387,20 @@ build tables of their own on the axes of the full grid for the lengths the circu
 tclsh, Magic is one process, and the tests run one tclsh at a time with one ngspice thread a
 run (the test two-runs runs two test runs at once). `signoff run` spreads its checks and
 simulations over the machine's cores. The times below were taken by `.ci/run` on a clean clone
-of commit 5683d87, held to two cores of this 8-core machine. That run did not split the
-signoff step's time between spec and faults.
+of commit 69b67bc, in an empty HOME of its own, held to two cores of this 8-core machine
+(`taskset -c 2,3`, nothing else running on them).
 
 | step | 2 cores |
 |---|---|
 | install (nothing to install) | 0 s |
-| build, `make views gds` | 3 s |
-| `make test` | 257 s |
-| `signoff run signoff/lstia.toml` | 1642 s (spec 1148 s) |
-| total | 1902 s (31.7 min) |
+| build, `make views gds` | 4 s |
+| `make test` | 295 s |
+| `signoff run signoff/lstia.toml` | 1840 s (spec 1151 s, faults 688 s) |
+| total | 2139 s (35.7 min) |
 
-The same run at commit 6d765b8 (`taskset -c 2,3`, in an empty HOME of its own, nothing else
-running) took 1937 s in all, with signoff at 1693 s (spec 1150 s, faults 542 s).
+The run at commit d3f2a78, before bench release, fault cz_halved_cm and the tests of the
+review repairs, took 1902 s (test 239 s, signoff 1660 s, of which spec 1128 s and faults
+532 s).
 
 The transient benches dominate. The table gives the CPU seconds of each run (user seconds by
 `/usr/bin/time`). Every run.sp of a `signoff run` on 8 cores at the commit that added bench
@@ -385,8 +421,11 @@ also measured on that circuit.
 On the circuit of commit 76aed18, bench startup takes 383 to 463 points, bench ramp 205 to 243
 and bench burst 4,910 to 5,663. Bench overload takes 371 to 414 points and 4.5 to 26
 CPU-seconds a corner, and bench noise, both of its analyses included, 1.2 to 66
-(`studies/overload/README.md` has each corner). Fault narrow_tail runs bench startup again at
-the seven corners.
+(`studies/overload/README.md` has each corner). Bench release takes 10.3 (tt_27), 11.1
+(ss_125), 13.1 (ss_m40), 11.3 (ff_125), 48.8 (ff_m40), 41.2 (sf_m40) and 15.2 (fs_125)
+CPU-seconds, its run folders of the supply run of `make crossings` at 1.8 V run again alone
+with one ngspice thread (`/usr/bin/time`, user). Fault narrow_tail runs bench startup again at
+the seven corners, and faults cz_halved and cz_halved_cm run bench loop.
 
 ## Other steps
 
@@ -424,13 +463,13 @@ The studies are decks and second computations that are not signed off.
 |---|---|---|
 | `bin/` | `lustersizer`, the entry point (tclsh) | yes |
 | `lib/lustersizer/` | the tool, one small Tcl file a stage | yes |
-| `specs/` | the inputs, so far the sizing of the first cut | yes |
+| `specs/` | the inputs: the sizing of the first cut and the sizer's spec | yes |
 | `cells/` | SPICE netlists, generated | yes |
 | `benches/` | ngspice benches, generated | yes |
 | `layout/` | Magic Tcl layout scripts, generated | yes |
 | `lef/` | LEF written by Magic | yes |
 | `signoff/` | `lstia.toml`, the locked `lstia.limits.toml`, `crossings.toml`, `pending`, and `first_cut_study.toml`, a study configuration CI never runs | yes |
-| `tests/` | the tcltest suite. `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl`, and the small tables in `tests/cases/tables/`, made by the tool. `tests/faults/` holds the patches of the faults in `signoff/lstia.toml`. | yes |
+| `tests/` | the tcltest suite. `tests/cases/` holds the project's own inputs, made by `tests/cases/make_cases.tcl` (and the spec cases by `tests/cases/spec/make_cases.tcl`), and the small tables in `tests/cases/tables/`, made by the tool. `tests/faults/` holds the patches of the faults in `signoff/lstia.toml`. | yes |
 | `doc/` | `design_review.rst`, the findings of the design review and what covers each | yes |
 | `studies/` | study decks and their second computations (`first_cut/`, `common_mode/`, `start_up/`, `crossings/`, `overload/`, `noise_tia/`) | yes |
 | `build/` | everything built, which is the views, GDS, extraction, the tables, run folders and the tests' scratch folders | no |
