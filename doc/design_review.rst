@@ -769,8 +769,8 @@ current step and lstia_fb, and stand in signoff/pending until those are built.
      - tests/table_integrity.test ``out-*``, progress-lines, stopped-term and stopped-int;
        tests/crossings.test cli-progress, cli-unbuilt, cli-unbuilt-gds and ``unbuilt-*``.
    * - --
-     - Two held-out grid points (pfet_01v8_lvt, L 0.5 um, -40 C, ss and ff) were 3.3 % and
-       -2.6 % off a direct operating point in ID.
+     - Two grid points of the review's direct check (pfet_01v8_lvt, L 0.5 um, -40 C, ss and ff)
+       were 3.3 % and -2.6 % off a direct operating point in ID.
      - low
      - None needed. The kit's pfet_01v8_lvt changes bins at L 0.5 um, and the direct points had
        run without the kit's ``ngbehavior=hsa``, which picks the other bin. With it the direct

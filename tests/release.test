@@ -64,10 +64,10 @@ end
 }
 
 test deck-flat {the deck: header and netlist first, the .ic lines before .control, flat names, the set parameters last} -body {
-    ::lustersizer::release::deck $template /h/header.spice /n/cells.spice {inp xdut.xcm_vcms} 1 {vdd 1.71 rf 7.5k}
+    ::lustersizer::release::deck $template run/header.spice run/cells.spice {inp xdut.xcm_vcms} 1 {vdd 1.71 rf 7.5k}
 } -result {* release: test template
-.include "/h/header.spice"
-.include "/n/cells.spice"
+.include "run/header.spice"
+.include "run/cells.spice"
 .param vdd=1.8
 .param rf=4k cf=2.2p
 .param rel=0

@@ -46,11 +46,10 @@ proc ::lustersizer::sizing::fail {key message {line ""}} {
     return -code error -errorcode LUSTERSIZER "$where: $key: $message"
 }
 
-# The line where a dotted key is written: each part is looked for from the previous one's
-# line on; with nth > 1, the line of the nth time the last part is written from there (a
-# key given twice, on a line of its own or on the same line).
-proc ::lustersizer::sizing::line_of {key {nth 1}} {
-    variable lines
+# The line where a dotted key is written in LINES: each part is looked for from the previous
+# one's line on; with nth > 1, the line of the nth time the last part is written from there
+# (a key given twice, on a line of its own or on the same line). The spec reader uses it too.
+proc ::lustersizer::sizing::find_line {lines key {nth 1}} {
     set from 0
     set found ""
     set parts [split $key .]
@@ -65,10 +64,15 @@ proc ::lustersizer::sizing::line_of {key {nth 1}} {
                 incr left -$hits
             }
         }
-        # The next part is looked for from this line on: a device's fields share its line.
+        # a device's fields share its line
         set from [expr {$found eq "" ? 0 : $found - 1}]
     }
     return $found
+}
+
+proc ::lustersizer::sizing::line_of {key {nth 1}} {
+    variable lines
+    find_line $lines $key $nth
 }
 
 # Whole-line comments become empty lines, so line numbers stay.

@@ -39,27 +39,9 @@ proc ::lustersizer::spec::fail {key message {line ""}} {
     return -code error -errorcode LUSTERSIZER "$where: $key: $message"
 }
 
-# The line of a dotted key, each part looked for from the previous part's line on; with nth
-# > 1, the nth time the last part is written there.
 proc ::lustersizer::spec::line_of {key {nth 1}} {
     variable lines
-    set from 0
-    set found ""
-    set parts [split $key .]
-    for {set k 0} {$k < [llength $parts]} {incr k} {
-        set part [lindex $parts $k]
-        set pattern "(?:^|\[\\s\{\])[regsub -all {\W} $part {\\&}](?=\[\\s\}\]|$)"
-        set left [expr {$k == [llength $parts] - 1 ? $nth : 1}]
-        for {set i $from} {$i < [llength $lines] && $left > 0} {incr i} {
-            set hits [regexp -all $pattern [lindex $lines $i]]
-            if {$hits} {
-                set found [expr {$i + 1}]
-                incr left -$hits
-            }
-        }
-        set from [expr {$found eq "" ? 0 : $found - 1}]
-    }
-    return $found
+    ::lustersizer::sizing::find_line $lines $key $nth
 }
 
 proc ::lustersizer::spec::syntax_error {text message} {
