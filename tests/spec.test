@@ -329,4 +329,11 @@ test cli-spec-usage {no spec file: exit 2 with the usage line} -body {
 } -result {2 {lustersizer: spec: give one spec file, and --limits FILE after it if another (see: lustersizer help)
 }}
 
+test garbled-unknown-brace {an unknown key that an unpaired brace made names the line of the brace} -body {
+    set path [file join [scratch brace] odd.spec]
+    write_file $path [string map [list "cl_pf   1\n" "cl_pf   1\nbogus \{1\n"] [slurp specs/lstia.spec]]\}\n
+    catch {::lustersizer::spec::read $path} message
+    set message
+} -match glob -result {*odd.spec:*: bogus: braces do not pair up on this line}
+
 cleanupTests

@@ -29,8 +29,10 @@ namespace eval ::lustersizer::sizing {
     variable mim {2 30}
     # Slack for sizes computed from others (w/nf): far below any size that can be drawn.
     variable eps 1e-12
+    # the dict file being read, for its errors' lines (the spec reader reads through these too)
     variable path ""
     variable lines {}
+    namespace export fail line_of as_dict syntax_error load
 }
 
 # The error of a sizing file: KEY is dotted (devices.m_cs.w); the line is found if it can be.
@@ -188,7 +190,9 @@ proc ::lustersizer::sizing::fmt {value} {
 
 # The checked sizing of a file: {cell vdd vcm currents ratios devices passives}, numbers as
 # doubles, nf and count as integers, every role of the topology in devices or passives.
-proc ::lustersizer::sizing::read {file} {
+# A dict file's top-level dict and its text with the comments cut; EMPTY is the message for a
+# file of blank and comment lines alone.
+proc ::lustersizer::sizing::load {file empty} {
     variable path $file
     variable lines {}
     if {[catch {open $file r} chan]} {
@@ -203,7 +207,7 @@ proc ::lustersizer::sizing::read {file} {
     set text [strip_comments $text]
     set lines [split $text \n]
     if {[string trim $text] eq ""} {
-        fail file "empty: no keys, only blank or comment lines (a sizing gives cell vdd vcm currents ratios devices passives)"
+        fail file $empty
     }
     if {[catch {llength $text} message]} {
         syntax_error $text $message
@@ -211,7 +215,12 @@ proc ::lustersizer::sizing::read {file} {
     if {[llength $text] % 2} {
         syntax_error $text "odd number of words ([llength $text])"
     }
-    return [check [as_dict "" $text] $text]
+    return [list [as_dict "" $text] $text]
+}
+
+proc ::lustersizer::sizing::read {file} {
+    lassign [load $file "empty: no keys, only blank or comment lines (a sizing gives cell vdd vcm currents ratios devices passives)"] top text
+    return [check $top $text]
 }
 
 # The top-level keys, then every section.

@@ -23,53 +23,8 @@ namespace eval ::lustersizer::spec {
         idd     {max mA}
         noise   {max nV/rtHz}
     }
-    variable path ""
-    variable lines {}
-}
-
-proc ::lustersizer::spec::fail {key message {line ""}} {
-    variable path
-    if {$line eq "" && $key ne "file"} {
-        set line [line_of $key]
-    }
-    set where $path
-    if {$line ne ""} {
-        append where :$line
-    }
-    return -code error -errorcode LUSTERSIZER "$where: $key: $message"
-}
-
-proc ::lustersizer::spec::line_of {key {nth 1}} {
-    variable lines
-    ::lustersizer::sizing::find_line $lines $key $nth
-}
-
-proc ::lustersizer::spec::syntax_error {text message} {
-    set odd [::lustersizer::sizing::odd_brace_line $text]
-    if {[llength $odd]} {
-        lassign $odd line key
-        fail $key "braces do not pair up on this line" $line
-    }
-    fail file "not a Tcl dict: $message"
-}
-
-proc ::lustersizer::spec::as_dict {key value} {
-    set where [expr {$key eq "" ? "file" : $key}]
-    if {[catch {llength $value} count]} {
-        fail $where "not a dict: $count"
-    }
-    if {$count % 2} {
-        fail $where "not a dict: odd number of words ($count)"
-    }
-    set seen {}
-    foreach {k v} $value {
-        set name [expr {$key eq "" ? $k : "$key.$k"}]
-        if {[dict exists $seen $k]} {
-            fail $name "given twice" [line_of $name 2]
-        }
-        dict set seen $k $v
-    }
-    return $seen
+    namespace import ::lustersizer::sizing::fail ::lustersizer::sizing::line_of ::lustersizer::sizing::as_dict \
+        ::lustersizer::sizing::syntax_error
 }
 
 proc ::lustersizer::spec::number {key value unit} {
@@ -159,29 +114,7 @@ proc ::lustersizer::spec::unknown {key known table rows} {
 #   rows               name -> every key of its [[spec]] but name, stretch 0 when not given
 #   file limits        the two paths
 proc ::lustersizer::spec::read {file {limits signoff/lstia.limits.toml}} {
-    variable path $file
-    variable lines {}
-    if {[catch {open $file r} chan]} {
-        fail file "cannot read: [string trim [lindex [split $chan :] end]]"
-    }
-    fconfigure $chan -encoding utf-8
-    set status [catch {::read $chan} text]
-    close $chan
-    if {$status} {
-        fail file "cannot read: [string trim [lindex [split $text :] end]]"
-    }
-    set text [::lustersizer::sizing::strip_comments $text]
-    set lines [split $text \n]
-    if {[string trim $text] eq ""} {
-        fail file "empty: no keys, only blank or comment lines"
-    }
-    if {[catch {llength $text} message]} {
-        syntax_error $text $message
-    }
-    if {[llength $text] % 2} {
-        syntax_error $text "odd number of words ([llength $text])"
-    }
-    set top [as_dict "" $text]
+    lassign [::lustersizer::sizing::load $file "empty: no keys, only blank or comment lines"] top text
 
     set table [::lustersizer::limits::tables $limits]
     set out [dict create file $file limits $limits]
