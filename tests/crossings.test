@@ -52,47 +52,47 @@ proc config {name files} {
 test limits-missing {a file that is not there} -body {
     set dir [config missing {}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml: cannot read}
+} -result {x.toml: file: cannot read}
 
 test limits-empty {an empty file} -body {
     set dir [config empty {x.toml "\n# only a comment\n"}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml: empty}
+} -result {x.toml: file: empty}
 
 test limits-garbled-header {a table header cut short} -body {
     set dir [config header {x.toml "kind = \"analog\"\n\[\[spec\]\n"}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml:2: a garbled table header: [[spec]}
+} -result {x.toml:2: file: neither a key, a table header nor a comment: [[spec]}
 
 test limits-garbled-line {a line that is no key} -body {
     set dir [config line {x.toml "\[\[spec\]\]\nname = \"a\"\nfigure \"b.c\"\n"}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml:3: neither a key, a table nor a comment: figure "b.c"}
+} -result {x.toml:3: file: neither a key, a table header nor a comment: figure "b.c"}
 
 test limits-unquoted {a name that is no string} -body {
     set dir [config unquoted {x.toml "\[\[corner\]\]\nname = tt\n"}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml:2: name: a quoted string is needed, not tt}
+} -result {x.toml:2: name: neither a quoted string, a number, a boolean, an array nor an inline table: tt}
 
 test limits-no-figure {a spec without its figure} -body {
     set dir [config nofigure {x.toml "\[\[spec\]\]\nname = \"a\"\nmin = 0\n\[\[spec\]\]\nname = \"b\"\nfigure = \"c.d\"\n"}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml:1: a [[spec]] without figure}
+} -result {x.toml:1: figure: a [[spec]] without figure}
 
 test limits-bad-figure {a figure that is not BENCH.NAME} -body {
     set dir [config badfigure {x.toml "\[\[spec\]\]\nname = \"a\"\nfigure = \"gain\"\n"}]
     error_of {::lustersizer::limits::read x.toml $dir}
-} -result {x.toml:1: spec a: figure gain is not BENCH.NAME}
+} -result {x.toml:3: figure: gain is not BENCH.NAME}
 
 test limits-twice {a corner named twice across an include} -body {
     set dir [config twice {a.toml "include = \"b.toml\"\n\[\[corner\]\]\nname = \"tt\"\n" b.toml "\[\[corner\]\]\nname = \"tt\"\n"}]
     error_of {::lustersizer::limits::read a.toml $dir}
-} -result {a.toml:2: corner tt is named twice}
+} -result {a.toml:3: name: corner tt is named twice}
 
 test limits-loop {a file that includes itself through another} -body {
     set dir [config loop {a.toml "include = \"b.toml\"\n" b.toml "include = \"a.toml\"\n"}]
     error_of {::lustersizer::limits::read a.toml $dir}
-} -result {a.toml: included again by itself}
+} -result {a.toml: include: included again by itself}
 
 # A values.csv of the rows ROWS at the cases CASES, values from VALUE (a list, cycled).
 proc values_csv {path rows cases {value {1.5}}} {

@@ -30,7 +30,7 @@ proc ::lustersizer::bench_tables::lookups {dir corner where} {
         set s [expr {[lindex $vsb 0] + rand() * ([lindex $vsb end] - [lindex $vsb 0])}]
         set gmid [expr {5 + 15 * rand()}]
         if {[catch {::lustersizer::lookup::point $dir $corner $device $temp $l $d $s $gmid} message options]} {
-            if {[dict get $options -errorcode] ne "LUSTERSIZER"} {
+            if {[dict get $options -errorcode] ne "LUSTERSIZER" || ![string match "*is outside the*" $message]} {
                 return -options $options $message
             }
             incr refused

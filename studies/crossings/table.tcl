@@ -7,7 +7,7 @@
 # checks it, so a case without its figure stops the table (exit 1).
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach stage {limits crossings} {
+foreach stage {decimal limits crossings} {
     source [file join $root lib lustersizer $stage.tcl]
 }
 cd $root
